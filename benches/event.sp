@@ -1,0 +1,18 @@
+* event: one photon at the shortest dead time
+.include benches/spad.sp
+.include benches/fixture.sp
+.include cells/aqc_pixel.sp
+.param vdt=1.08
+
+* release the gate to arm, then one photon
+VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+
+.tran 20p 70n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(xdut.det) v(xdut.tend) v(xdut.qn_h) v(xdut.r_h) i(vvddh)
+.endc
+.end

@@ -1,0 +1,19 @@
+* hold_long: one photon at the longest dead time
+.include benches/spad.sp
+.include benches/fixture.sp
+.include cells/aqc_pixel.sp
+.param vdt=0
+
+* release the gate to arm, then one photon
+VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+
+* the hold is idle, so only the edges need fine steps
+.tran 20p 1100n 0 0.2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(xdut.det) v(xdut.tend)
+.endc
+.end

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Pixel bench figures from the waveforms that each deck writes."""
+
+import bisect
+import math
+import os
+import sys
+
+PHOTON_LEVEL = 0.5
+AVALANCHE_LEVEL = 0.5
+RESTORED_V = 0.125
+QUENCHED_SHARE = 0.9
+COUNT_WINDOW_S = 1.5e-9
+AVALANCHE_WINDOW_S = 0.2e-9
+CONDUCTING_V = 0.5
+
+
+class WaveError(Exception):
+    pass
+
+
+class Waves:
+    def __init__(self, columns):
+        self.columns = columns
+        self.time = columns["time"]
+
+    def __getitem__(self, name):
+        if name not in self.columns:
+            raise WaveError(f"no column {name}")
+        return self.columns[name]
+
+    def at(self, name, when):
+        values = self[name]
+        index = bisect.bisect_right(self.time, when)
+        if index <= 0:
+            return values[0]
+        if index >= len(self.time):
+            return values[-1]
+        t0, t1 = self.time[index - 1], self.time[index]
+        v0, v1 = values[index - 1], values[index]
+        if t1 == t0:
+            return v1
+        return v0 + (v1 - v0) * (when - t0) / (t1 - t0)
+
+    def level(self, name):
+        """Median of a column, for supplies."""
+        values = sorted(self[name])
+        return values[len(values) // 2]
+
+
+def read_waves(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise WaveError(f"{path} holds no waveform")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise WaveError(f"{path} has no header of unique names")
+    columns = {name: [] for name in names}
+    previous = -math.inf
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise WaveError(f"{path} line {number}: {len(fields)} fields for {len(names)} names")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise WaveError(f"{path} line {number}: not a number")
+        if not all(math.isfinite(value) for value in values):
+            raise WaveError(f"{path} line {number}: not finite")
+        if values[0] < previous:
+            raise WaveError(f"{path} line {number}: time runs backwards")
+        previous = values[0]
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return Waves(columns)
+
+
+def crossings(time, values, level, rising, start=-math.inf, stop=math.inf):
+    """Interpolated times where values cross level in one direction."""
+    found = []
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        if time[index - 1] > stop:
+            break
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            when = time[index - 1] + (time[index] - time[index - 1]) * (level - before) / (after - before)
+            if start <= when <= stop:
+                found.append(when)
+    return found
+
+
+def first_crossing(waves, name, level, rising, start=-math.inf, what=None):
+    found = crossings(waves.time, waves[name], level, rising, start)
+    if not found:
+        edge = "rising" if rising else "falling"
+        raise WaveError(f"{what or name}: no {edge} crossing of {level:.4g} after {start * 1e9:.3f} ns")
+    return found[0]
+
+
+def average(time, values, start, stop):
+    """Time average of values over [start, stop] by the trapezoid rule."""
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise WaveError(f"averaging window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is outside the run")
+    points = [(start, None)] + [(t, v) for t, v in zip(time, values) if start < t < stop] + [(stop, None)]
+    total = 0.0
+    previous_time = start
+    previous_value = _interpolate(time, values, start)
+    for when, value in points[1:]:
+        value = _interpolate(time, values, when) if value is None else value
+        total += 0.5 * (value + previous_value) * (when - previous_time)
+        previous_time, previous_value = when, value
+    return total / (stop - start)
+
+
+def _interpolate(time, values, when):
+    index = bisect.bisect_left(time, when)
+    if index < len(time) and time[index] == when:
+        return values[index]
+    t0, t1 = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (when - t0) / (t1 - t0)
+
+
+def event_times(waves, start=-math.inf):
+    """Edges of the first avalanche after start, in seconds."""
+    vdd = waves.level("v(vdd_src)")
+    vddh = waves.level("v(vddh_src)")
+    avalanche = first_crossing(waves, "v(xspad.held)", AVALANCHE_LEVEL, True, start, "avalanche")
+    detect = first_crossing(waves, "v(xdut.det)", vdd / 2, True, avalanche, "DET")
+    quenched = first_crossing(waves, "v(anode)", QUENCHED_SHARE * vddh, True, detect, "quenched anode")
+    timer_end = first_crossing(waves, "v(xdut.tend)", vdd / 2, True, detect, "TEND")
+    restored = first_crossing(waves, "v(anode)", RESTORED_V, False, timer_end, "restored anode")
+    return dict(avalanche=avalanche, detect=detect, quenched=quenched, timer_end=timer_end, restored=restored)
+
+
+def _span(t0, t1, v0, v1, level, above):
+    """Part of [t0, t1] where a linear segment lies above (or below) level, or None."""
+    inside0 = v0 > level if above else v0 < level
+    inside1 = v1 > level if above else v1 < level
+    if inside0 and inside1:
+        return t0, t1
+    if not inside0 and not inside1:
+        return None
+    cross = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    return (t0, cross) if inside0 else (cross, t1)
+
+
+def shoot_through_charge(waves, start, stop):
+    """VDDH charge while both switch gates are past their thresholds, in coulombs."""
+    vddh = waves.level("v(vddh_src)")
+    time = waves.time
+    quench_gate, reset_gate, current = waves["v(xdut.qn_h)"], waves["v(xdut.r_h)"], waves["i(vvddh)"]
+    charge = 0.0
+    for index in range(1, len(time)):
+        t0, t1 = time[index - 1], time[index]
+        if t1 < start or t0 > stop or t1 == t0:
+            continue
+        quench_on = _span(t0, t1, quench_gate[index - 1], quench_gate[index], vddh - CONDUCTING_V, False)
+        reset_on = _span(t0, t1, reset_gate[index - 1], reset_gate[index], CONDUCTING_V, True)
+        if quench_on is None or reset_on is None:
+            continue
+        begin, end = max(quench_on[0], reset_on[0]), min(quench_on[1], reset_on[1])
+        if end > begin:
+            middle = (begin + end) / 2
+            drawn = -(current[index - 1] + (current[index] - current[index - 1]) * (middle - t0) / (t1 - t0))
+            charge += drawn * (end - begin)
+    return max(charge, 0.0)
+
+
+def event(waves):
+    times = event_times(waves)
+    return {
+        "delay_ns": (times["detect"] - times["avalanche"]) * 1e9,
+        "quench_ns": (times["quenched"] - times["detect"]) * 1e9,
+        "reset_ns": (times["restored"] - times["timer_end"]) * 1e9,
+        "dead_ns": (times["restored"] - times["detect"]) * 1e9,
+        "shoot_pc": shoot_through_charge(waves, times["detect"], times["restored"] + 1e-9) * 1e12,
+    }
+
+
+def dead_time(waves):
+    times = event_times(waves)
+    return {"dead_ns": (times["restored"] - times["detect"]) * 1e9}
+
+
+def power(waves, events=10):
+    photons = crossings(waves.time, waves["v(photon)"], PHOTON_LEVEL, True)
+    if len(photons) < events + 2:
+        raise WaveError(f"{len(photons)} photons, {events + 2} needed")
+    start, stop = photons[1], photons[events + 1]
+    current = [-(a + b) for a, b in zip(waves["i(vvdd)"], waves["i(vvddh)"])]
+    return {"supply_ua": average(waves.time, current, start, stop) * 1e6}
+
+
+def count_errors(waves):
+    """Photons on an armed pixel with no count, and counts that no photon explains."""
+    vdd = waves.level("v(vdd_src)")
+    time = waves.time
+    photons = crossings(time, waves["v(photon)"], PHOTON_LEVEL, True)
+    avalanches = crossings(time, waves["v(xspad.held)"], AVALANCHE_LEVEL, True)
+    counts = crossings(time, waves["v(out)"], vdd / 2, True)
+    reset_ends = crossings(time, waves["v(xdut.r)"], vdd / 2, False)
+
+    required, optional = [], []
+    for photon in photons:
+        armed = waves.at("v(anode)", photon) < RESTORED_V or waves.at("v(xdut.xseq.f)", photon) > vdd / 2
+        avalanched = any(photon <= when <= photon + AVALANCHE_WINDOW_S for when in avalanches)
+        in_reset = waves.at("v(xdut.r)", photon) > vdd / 2
+        if armed:
+            required.append((photon, photon + COUNT_WINDOW_S))
+        elif avalanched and in_reset:
+            later = [when for when in reset_ends if when > photon]
+            if not later:
+                raise WaveError(f"photon at {photon * 1e9:.3f} ns met a reset that never ended")
+            required.append((later[0], later[0] + COUNT_WINDOW_S))
+        elif avalanched:
+            optional.append((photon, photon + COUNT_WINDOW_S))
+
+    unused = list(counts)
+    missed = 0
+    for start, stop in required:
+        match = next((when for when in unused if start <= when <= stop), None)
+        if match is None:
+            missed += 1
+        else:
+            unused.remove(match)
+    for start, stop in optional:
+        match = next((when for when in unused if start <= when <= stop), None)
+        if match is not None:
+            unused.remove(match)
+    return {
+        "errors": missed + len(unused),
+        "missed": missed,
+        "unexplained": len(unused),
+        "photons": len(photons),
+        "counts": len(counts),
+    }
+
+
+def sequence(waves):
+    figures = count_errors(waves)
+    figures["sense_max_v"] = max(waves["v(xdut.xdet.sense)"])
+    return figures
+
+
+def armed_time(waves, pixel, supply_on, vdd, vddh):
+    """Time from supply_on until the pixel is armed for good, in seconds."""
+    name = pixel.removeprefix("x")
+    anode, flag, reset, quench_gate = (waves[column] for column in (
+        f"v({name}_anode)", f"v({pixel}.xseq.f)", f"v({pixel}.r)", f"v({pixel}.qn_h)"))
+    armed_since = None
+    for index, when in enumerate(waves.time):
+        armed = (anode[index] < RESTORED_V and flag[index] > vdd / 2 and reset[index] < vdd / 2
+                 and quench_gate[index] > vddh - CONDUCTING_V)
+        if armed and armed_since is None:
+            armed_since = when
+        elif not armed:
+            armed_since = None
+    if armed_since is None:
+        raise WaveError(f"{pixel} is not armed at the end of the run")
+    return max(armed_since - supply_on, 0.0)
+
+
+def startup(waves):
+    """Both supply orders; the slowest pixel sets armed_ns."""
+    vdd = waves["v(wrong_vdd_src)"][-1]
+    vddh = waves["v(wrong_vddh_src)"][-1]
+    vdd_on = first_crossing(waves, "v(wrong_vdd_src)", 0.9 * vdd, True, what="late VDD")
+    vddh_on = first_crossing(waves, "v(late_vddh_src)", 0.9 * vddh, True, what="late VDDH")
+    armed = [armed_time(waves, "xwrong", vdd_on, vdd, vddh), armed_time(waves, "xright", vdd_on, vdd, vddh),
+             armed_time(waves, "xlate", vddh_on, vdd, vddh)]
+    vdd_start = first_crossing(waves, "v(wrong_vdd_src)", 0.02 * vdd, True, what="VDD start")
+    absent = [average(waves.time, [-current for current in waves[f"i(v{name}_vddh)"]], vdd_start - 50e-9, vdd_start)
+              for name in ("wrong", "right")]
+    return {"armed_ns": max(armed) * 1e9, "vddh_absent_ua": max(absent) * 1e6}
+
+
+BENCHES = {
+    "event": event,
+    "hold_long": dead_time,
+    "matching": dead_time,
+    "power": power,
+    "train": count_errors,
+    "sequence": sequence,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}} [waves.txt]", file=sys.stderr)
+        return 2
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
+    print(f"measuring {argv[1]} from {path}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[1]](read_waves(path))
+    except WaveError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+* startup: each supply order, at the longest dead time
+.include benches/spad.sp
+.include cells/aqc_pixel.sp
+.param vdt=0
+
+* VDDH first: one pixel with both shifters forced on, one forced off; VDD rises at 300 ns
+VWRONG_VDDH wrong_vddh_src 0 {vddh}
+RWRONG_VDDH wrong_vddh_src wrong_vddh 2
+CWRONG_VDDH wrong_vddh 0 100p
+VWRONG_VDD wrong_vdd_src 0 PWL(0 0 300n 0 400n {vdd})
+RWRONG_VDD wrong_vdd_src wrong_vdd 2
+CWRONG_VDD wrong_vdd 0 100p
+VRIGHT_VDDH right_vddh_src 0 {vddh}
+RRIGHT_VDDH right_vddh_src right_vddh 2
+CRIGHT_VDDH right_vddh 0 100p
+VRIGHT_VDD right_vdd_src 0 PWL(0 0 300n 0 400n {vdd})
+RRIGHT_VDD right_vdd_src right_vdd 2
+CRIGHT_VDD right_vdd 0 100p
+
+* VDD first: VDDH rises at 300 ns, after a photon at 150 ns
+VLATE_VDDH late_vddh_src 0 PWL(0 0 300n 0 400n {vddh})
+RLATE_VDDH late_vddh_src late_vddh 2
+CLATE_VDDH late_vddh 0 100p
+VLATE_VDD late_vdd_src 0 {vdd}
+RLATE_VDD late_vdd_src late_vdd 2
+CLATE_VDD late_vdd 0 100p
+VPHOTON late_photon 0 PWL(0 0 150n 0 150.05n 1 150.15n 1 150.2n 0)
+VDARK dark 0 0
+
+* SPAD bias and bias pins, shared
+VCATHODE cathode_src 0 12.5
+RCATHODE cathode_src cathode 10
+CCATHODE cathode 0 100p
+VVCLAMP vclamp_src 0 1.6
+RVCLAMP vclamp_src vclamp 1k
+CVCLAMP vclamp 0 0.5p
+VVDT vdt_src 0 {vdt}
+RVDT vdt_src vdt 1k
+CVDT vdt 0 0.5p
+VGATE gate_src 0 0
+RGATE gate_src gate 50
+
+* pixels
+XWRONG_SPAD cathode wrong_anode dark spad
+XWRONG wrong_anode vclamp vdt gate wrong_out wrong_vdd wrong_vddh 0 aqc_pixel
+XRIGHT_SPAD cathode right_anode dark spad
+XRIGHT right_anode vclamp vdt gate right_out right_vdd right_vddh 0 aqc_pixel
+XLATE_SPAD cathode late_anode late_photon spad
+XLATE late_anode vclamp vdt gate late_out late_vdd late_vddh 0 aqc_pixel
+
+* output loads
+XWRONG_LOAD wrong_out_buffered wrong_out wrong_vdd 0 sg13g2_buf_1
+XRIGHT_LOAD right_out_buffered right_out right_vdd 0 sg13g2_buf_1
+XLATE_LOAD late_out_buffered late_out late_vdd 0 sg13g2_buf_1
+
+.tran 20p 1500n 0 0.2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(wrong_vdd_src) v(wrong_vddh_src) v(late_vddh_src) v(wrong_anode) v(xwrong.xseq.f) v(xwrong.r) v(xwrong.qn_h) i(vwrong_vddh) v(right_anode) v(xright.xseq.f) v(xright.r) v(xright.qn_h) i(vright_vddh) v(late_anode) v(xlate.xseq.f) v(xlate.r) v(xlate.qn_h)
+.endc
+.end

@@ -1,0 +1,277 @@
+"""Tests of the bench measurements"""
+
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+NS = 1e-9
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def pwl(points):
+    """Piecewise-linear signal from (time in ns, value) pairs."""
+    def value(when):
+        when_ns = when / NS
+        if when_ns <= points[0][0]:
+            return points[0][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if when_ns <= t1:
+                return v0 + (v1 - v0) * (when_ns - t0) / (t1 - t0)
+        return points[-1][1]
+    return value
+
+
+def write_waves(path, stop_ns, signals, step_ns=0.005):
+    names = list(signals)
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        steps = int(round(stop_ns / step_ns))
+        for index in range(steps + 1):
+            when = index * step_ns * NS
+            handle.write(" ".join(f"{value:.9e}" for value in [when] + [signals[n](when) for n in names]) + "\n")
+
+
+def constant(value):
+    return lambda when: value
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, stop_ns, signals, step_ns=0.005):
+        path = os.path.join(self.folder.name, "waves.txt")
+        write_waves(path, stop_ns, signals, step_ns)
+        return measure.read_waves(path)
+
+
+def event_signals(overlap=False):
+    """One event: avalanche at 10 ns, DET 0.3 ns later, TEND at 20 ns, anode restored at 21.5 ns."""
+    reset_on = 20.1 if overlap else 20.4
+    return {
+        "v(vdd_src)": constant(1.2),
+        "v(vddh_src)": constant(3.3),
+        "v(photon)": pwl([(0, 0), (9.99, 0), (10.04, 1), (10.14, 1), (10.19, 0)]),
+        "v(xspad.held)": pwl([(0, 0), (9.98, 0), (10.02, 1), (10.5, 1), (10.54, 0)]),
+        "v(xdut.det)": pwl([(0, 1.2), (5, 1.2), (5.1, 0), (10.25, 0), (10.35, 1.2), (21.3, 1.2), (21.4, 0)]),
+        "v(anode)": pwl([(0, 0), (10, 0), (10.5, 2.45), (11.5, 3.3), (20.5, 3.3), (21.5 + 0.125 / 3.3, 0)]),
+        "v(xdut.tend)": pwl([(0, 0), (19.95, 0), (20.05, 1.2), (20.6, 1.2), (20.7, 0)]),
+        "v(xdut.qn_h)": pwl([(0, 3.3), (10.5, 3.3), (10.6, 0), (20.1, 0), (20.2, 3.3)]),
+        "v(xdut.r_h)": pwl([(0, 0), (reset_on, 0), (reset_on + 0.1, 3.3), (21.6, 3.3), (21.7, 0)]),
+        "i(vvddh)": constant(-2e-3),
+    }
+
+
+class ReadWaves(Folder):
+    def write(self, text):
+        path = os.path.join(self.folder.name, "waves.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(os.path.join(self.folder.name, "absent.txt"))
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(os.path.join(CASES, "waves_garbled.txt"))
+
+    def test_short_row_fails(self):
+        path = self.write("time v(a)\n0 0\n1e-9 1\n2e-9\n")
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(path)
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(self.write(""))
+
+    def test_time_backwards_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(self.write("time v(a)\n0 0\n2e-9 1\n1e-9 0\n"))
+
+    def test_missing_header_fails(self):
+        with self.assertRaises(measure.WaveError):
+            measure.read_waves(self.write("0 0\n1e-9 1\n2e-9 0\n"))
+
+    def test_missing_column_fails(self):
+        waves = measure.read_waves(self.write("time v(a)\n0 0\n1e-9 1\n2e-9 0\n"))
+        with self.assertRaises(measure.WaveError):
+            waves["v(b)"]
+
+
+class Crossings(unittest.TestCase):
+    def test_interpolates_both_directions(self):
+        time = [0.0, 1.0, 2.0, 3.0]
+        values = [0.0, 1.0, 1.0, 0.0]
+        self.assertAlmostEqual(measure.crossings(time, values, 0.25, True)[0], 0.25)
+        self.assertAlmostEqual(measure.crossings(time, values, 0.25, False)[0], 2.75)
+
+    def test_start_skips_earlier_edges(self):
+        time = [0.0, 1.0, 2.0, 3.0, 4.0]
+        values = [0.0, 1.0, 0.0, 1.0, 0.0]
+        self.assertAlmostEqual(measure.crossings(time, values, 0.5, True, start=1.5)[0], 2.5)
+
+
+class Event(Folder):
+    def test_known_event(self):
+        figures = measure.event(self.waves(30, event_signals()))
+        self.assertAlmostEqual(figures["delay_ns"], 10.30 - 10.00, delta=0.002)
+        quenched = 10.5 + (0.9 * 3.3 - 2.45) / (3.3 - 2.45)
+        self.assertAlmostEqual(figures["quench_ns"], quenched - 10.30, delta=0.002)
+        self.assertAlmostEqual(figures["reset_ns"], 21.5 - 20.0, delta=0.002)
+        self.assertAlmostEqual(figures["dead_ns"], 21.5 - 10.30, delta=0.002)
+        self.assertEqual(figures["shoot_pc"], 0.0)
+
+    def test_shoot_through_charge(self):
+        figures = measure.event(self.waves(30, event_signals(overlap=True)))
+        # both gates past threshold from 20.115 ns to 20.185 ns at 2 mA
+        overlap = (20.1 + 0.1 * 2.8 / 3.3) - (20.1 + 0.1 * 0.5 / 3.3)
+        self.assertAlmostEqual(figures["shoot_pc"], 2e-3 * overlap * NS * 1e12, delta=1e-4)
+
+    def test_no_restoration_fails(self):
+        signals = event_signals()
+        signals["v(anode)"] = pwl([(0, 0), (10, 0), (10.5, 2.45), (11.5, 3.3)])
+        with self.assertRaises(measure.WaveError):
+            measure.event(self.waves(30, signals))
+
+
+class Power(Folder):
+    def test_known_average(self):
+        photon = pwl([(0, 0)] + [point for start in range(10, 130, 10)
+                                 for point in ((start, 0), (start + 0.05, 1), (start + 0.15, 1), (start + 0.2, 0))])
+        # 40 uA from VDD, and VDDH draws 400 uA for 1 ns of each 10 ns
+        vddh = pwl([(0, -0.0)] + [point for start in range(10, 130, 10)
+                                  for point in ((start + 1, 0), (start + 1.001, -400e-6),
+                                                (start + 2, -400e-6), (start + 2.001, 0))])
+        waves = self.waves(130, {"v(photon)": photon, "i(vvdd)": constant(-40e-6), "i(vvddh)": vddh}, 0.01)
+        self.assertAlmostEqual(measure.power(waves)["supply_ua"], 40 + 40, delta=0.5)
+
+    def test_too_few_photons_fail(self):
+        photon = pwl([(0, 0), (10, 0), (10.05, 1), (10.15, 1), (10.2, 0)])
+        waves = self.waves(30, {"v(photon)": photon, "i(vvdd)": constant(-1e-6), "i(vvddh)": constant(0)})
+        with self.assertRaises(measure.WaveError):
+            measure.power(waves)
+
+
+def count_signals(photons, counts, anode, flag, reset, avalanches=None):
+    def pulses(times, high=1.0, width=0.1):
+        points = [(0, 0)]
+        for when in times:
+            points += [(when, 0), (when + 0.02, high), (when + width, high), (when + width + 0.02, 0)]
+        return pwl(points)
+    return {
+        "v(vdd_src)": constant(1.2),
+        "v(photon)": pulses(photons),
+        "v(xspad.held)": pulses(photons if avalanches is None else avalanches),
+        "v(out)": pulses(counts, 1.2, 3.0),
+        "v(anode)": pwl(anode),
+        "v(xdut.xseq.f)": pwl(flag),
+        "v(xdut.r)": pwl(reset),
+    }
+
+
+class CountErrors(Folder):
+    armed = dict(anode=[(0, 0)], flag=[(0, 1.2)], reset=[(0, 0)])
+
+    def test_counted_photon(self):
+        waves = self.waves(20, count_signals([5], [5.6], **self.armed))
+        self.assertEqual(measure.count_errors(waves)["errors"], 0)
+
+    def test_late_count_is_two_errors(self):
+        figures = measure.count_errors(self.waves(20, count_signals([5], [7.0], **self.armed)))
+        self.assertEqual((figures["missed"], figures["unexplained"]), (1, 1))
+
+    def test_count_without_photon(self):
+        figures = measure.count_errors(self.waves(20, count_signals([], [8], **self.armed)))
+        self.assertEqual((figures["missed"], figures["unexplained"]), (0, 1))
+
+    def test_photon_in_hold_needs_no_count(self):
+        waves = self.waves(20, count_signals([5], [], anode=[(0, 3.3)], flag=[(0, 0)], reset=[(0, 0)],
+                                             avalanches=[]))
+        self.assertEqual(measure.count_errors(waves)["errors"], 0)
+
+    def test_photon_in_reset_counts_at_reset_end(self):
+        reset = [(0, 0), (4, 0), (4.05, 1.2), (10, 1.2), (10.05, 0)]
+        in_reset = dict(anode=[(0, 1.5)], flag=[(0, 0)], reset=reset)
+        on_time = measure.count_errors(self.waves(20, count_signals([5], [10.6], **in_reset)))
+        self.assertEqual(on_time["errors"], 0)
+        early = measure.count_errors(self.waves(20, count_signals([5], [5.5], **in_reset)))
+        self.assertEqual((early["missed"], early["unexplained"]), (1, 1))
+
+    def test_flag_arms_before_restoration(self):
+        waves = self.waves(20, count_signals([5], [], anode=[(0, 0.3)], flag=[(0, 1.2)], reset=[(0, 1.2)]))
+        self.assertEqual(measure.count_errors(waves)["missed"], 1)
+
+
+class Startup(Folder):
+    def signals(self, wrong_armed, late_armed, wrong_current, right_current):
+        vdd_ramp = pwl([(0, 0), (300, 0), (400, 1.2)])
+        vddh_ramp = pwl([(0, 0), (300, 0), (400, 3.3)])
+        signals = {"v(wrong_vdd_src)": vdd_ramp, "v(wrong_vddh_src)": constant(3.3), "v(late_vddh_src)": vddh_ramp}
+        for name, armed in (("wrong", wrong_armed), ("right", 500), ("late", late_armed)):
+            signals[f"v({name}_anode)"] = pwl([(0, 3.3), (armed - 1, 3.3), (armed, 0)])
+            signals[f"v(x{name}.xseq.f)"] = constant(1.2)
+            signals[f"v(x{name}.r)"] = constant(0)
+            signals[f"v(x{name}.qn_h)"] = pwl([(0, 0), (armed, 0), (armed + 0.1, 3.3)])
+        signals["i(vwrong_vddh)"] = constant(-wrong_current)
+        signals["i(vright_vddh)"] = constant(-right_current)
+        return signals
+
+    def test_slowest_pixel_in_both_orders(self):
+        vdd_on = 300 + 0.9 * 100
+        first = measure.startup(self.waves(1000, self.signals(900, 600, 2e-6, 5e-6), 0.5))
+        self.assertAlmostEqual(first["armed_ns"], 900 + 0.1 - vdd_on, delta=0.6)
+        self.assertAlmostEqual(first["vddh_absent_ua"], 5.0, delta=0.01)
+        second = measure.startup(self.waves(1000, self.signals(600, 900, 5e-6, 2e-6), 0.5))
+        self.assertAlmostEqual(second["armed_ns"], 900 + 0.1 - vdd_on, delta=0.6)
+        self.assertAlmostEqual(second["vddh_absent_ua"], 5.0, delta=0.01)
+
+    def test_never_armed_fails(self):
+        signals = self.signals(900, 600, 1e-6, 1e-6)
+        signals["v(late_anode)"] = constant(3.3)
+        with self.assertRaises(measure.WaveError):
+            measure.startup(self.waves(1000, signals, 0.5))
+
+
+class Sequence(Folder):
+    def test_sense_peak_in_both_orders(self):
+        base = count_signals([], [], anode=[(0, 0)], flag=[(0, 1.2)], reset=[(0, 0)])
+        for sense, peak in (([(0, 0.2), (5, 1.1), (10, 0.3)], 1.1), ([(0, 0.9), (5, 0.1), (10, 0.4)], 0.9)):
+            base["v(xdut.xdet.sense)"] = pwl(sense)
+            self.assertAlmostEqual(measure.sequence(self.waves(20, base))["sense_max_v"], peak, delta=1e-6)
+
+
+class Main(Folder):
+    def run_main(self, *args):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main(["measure.py", *args])
+        return status, out.getvalue()
+
+    def test_prints_figures(self):
+        path = os.path.join(self.folder.name, "waves.txt")
+        write_waves(path, 30, event_signals())
+        status, out = self.run_main("event", path)
+        self.assertEqual(status, 0)
+        self.assertIn("delay_ns = 0.3", out)
+
+    def test_missing_input_fails(self):
+        status, out = self.run_main("event", os.path.join(self.folder.name, "absent.txt"))
+        self.assertEqual((status, out), (1, ""))
+
+    def test_unknown_bench_fails(self):
+        self.assertEqual(self.run_main("nobench")[0], 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
