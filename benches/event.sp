@@ -4,11 +4,11 @@
 .include cells/aqc_pixel.sp
 .param vdt=1.08
 
-* release the gate to arm, then one photon
-VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+* power up with the gate high, release it to arm, then one photon
+VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 
-.tran 20p 70n
+.tran 20p 70n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -4,12 +4,12 @@
 .include cells/aqc_pixel.sp
 .param vdt=0
 
-* release the gate to arm, then one photon
-VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+* power up with the gate high, release it to arm, then one photon
+VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 
 * the hold is idle, so only the edges need fine steps
-.tran 20p 1100n 0 0.2n
+.tran 20p 1100n 0 0.2n uic
 .control
 set wr_singlescale
 set wr_vecnames

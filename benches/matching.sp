@@ -2,13 +2,15 @@
 .include benches/spad.sp
 .include benches/fixture.sp
 .include cells/aqc_pixel.sp
-.param vdt=0.5
+.param vdt=0.2916
+* V_DT for 50 ns at tt, from 'signoff sim signoff/aqc.toml matching --corner tt --samples 0
+* --at vdt=0.285,0.29,0.295' (53.55, 50.82 and 48.27 ns, schematic), interpolated
 
-* release the gate to arm, then one photon
-VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+* power up with the gate high, release it to arm, then one photon
+VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 
-.tran 20p 140n 0 0.1n
+.tran 20p 140n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -269,13 +269,15 @@ def startup(waves):
     """Both supply orders; the slowest pixel sets armed_ns."""
     vdd = waves["v(wrong_vdd_src)"][-1]
     vddh = waves["v(wrong_vddh_src)"][-1]
-    vdd_on = first_crossing(waves, "v(wrong_vdd_src)", 0.9 * vdd, True, what="late VDD")
+    armed, absent = [], []
+    for name in ("wrong", "right"):
+        supply = f"v({name}_vdd_src)"
+        vdd_on = first_crossing(waves, supply, 0.9 * vdd, True, what=f"{name} VDD")
+        vdd_start = first_crossing(waves, supply, 0.02 * vdd, True, what=f"{name} VDD start")
+        armed.append(armed_time(waves, f"x{name}", vdd_on, vdd, vddh))
+        absent.append(abs(average(waves.time, waves[f"i(v{name}_vddh)"], vdd_start - 50e-9, vdd_start)))
     vddh_on = first_crossing(waves, "v(late_vddh_src)", 0.9 * vddh, True, what="late VDDH")
-    armed = [armed_time(waves, "xwrong", vdd_on, vdd, vddh), armed_time(waves, "xright", vdd_on, vdd, vddh),
-             armed_time(waves, "xlate", vddh_on, vdd, vddh)]
-    vdd_start = first_crossing(waves, "v(wrong_vdd_src)", 0.02 * vdd, True, what="VDD start")
-    absent = [average(waves.time, [-current for current in waves[f"i(v{name}_vddh)"]], vdd_start - 50e-9, vdd_start)
-              for name in ("wrong", "right")]
+    armed.append(armed_time(waves, "xlate", vddh_on, vdd, vddh))
     return {"armed_ns": max(armed) * 1e9, "vddh_absent_ua": max(absent) * 1e6}
 
 

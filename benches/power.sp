@@ -2,13 +2,15 @@
 .include benches/spad.sp
 .include benches/fixture.sp
 .include cells/aqc_pixel.sp
-.param vdt=0.7
+.param vdt=0.401
+* V_DT for 20 ns at tt, from 'signoff sim signoff/aqc.toml matching --corner tt --samples 0
+* --at vdt=0.39,0.40,0.41' (21.54, 20.14 and 18.90 ns, schematic), interpolated
 
-* release the gate to arm, then a photon every 100 ns
-VGATE gate_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+* power up with the gate high, release it to arm, then a photon every 100 ns
+VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 VPHOTON photon 0 PULSE(0 1 100n 50p 50p 100p 100n 12)
 
-.tran 20p 1250n 0 0.1n
+.tran 20p 1250n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@
 .param gate_hold_a=650n gate_reset_a=800n gate_short_a=950n gated=1050n
 
 * gate: release, assert in hold, in reset, a pulse shorter than the reset, a long hold
-VGATE gate_src 0 PWL(0 {vdd} 30n {vdd} 30.1n 0
+VGATE gate_src 0 PWL(0 0 2n {vdd} 30n {vdd} 30.1n 0
 + {gate_hold_a+hold_mid} 0 {gate_hold_a+hold_mid+0.1n} {vdd} {gate_hold_a+hold_mid+30n} {vdd} {gate_hold_a+hold_mid+30.1n} 0
 + {gate_reset_a+reset_mid} 0 {gate_reset_a+reset_mid+0.1n} {vdd} {gate_reset_a+reset_mid+20n} {vdd} {gate_reset_a+reset_mid+20.1n} 0
 + {gate_short_a+timer_end+0.5n} 0 {gate_short_a+timer_end+0.6n} {vdd} {gate_short_a+timer_end+0.9n} {vdd} {gate_short_a+timer_end+1n} 0
@@ -46,8 +46,8 @@ set wr_singlescale
 set wr_vecnames
 
 * time the first event alone
-tran 20p 120n 0 50p
-meas tran first_supply FIND v(vdd_src) AT=1n
+tran 20p 120n 0 50p uic
+meas tran first_supply FIND v(vdd_src) AT=10n
 let half = first_supply / 2
 meas tran first_photon WHEN v(photon)=0.5 RISE=1 FROM=50n
 meas tran first_tend WHEN v(xdut.tend)=$&half RISE=1 FROM=first_photon
@@ -67,7 +67,7 @@ alterparam reset_mid = $&reset_mid
 alterparam trip = $&trip
 alterparam restored = $&restored
 reset
-tran 20p 2150n 0 0.1n
+tran 20p 2150n 0 0.1n uic
 wrdata waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(out) v(xdut.r) v(xdut.xseq.f) v(xdut.xdet.sense)
 .endc
 .end

@@ -59,7 +59,8 @@ limits. Where a case is not covered yet, its entry in ``signoff/pending`` says s
        prints the VDDH current while VDD is absent (row vddh_absent_current, 10 uA)
    * - 5
      - SPAD bias present while VDDH is absent: the quench PMOS's drain junction clamps the anode
-       near 0.65 V, the avalanche cannot quench and each timer cycle counts again.
+       (about 1.6 V with the avalanche current in ``startup`` at tt), the avalanche cannot quench
+       and each timer cycle counts again.
      - moderate
      - The datasheet sets the power sequence (VDDH before the SPAD bias). The pixel must recover
        to armed once VDDH rises.

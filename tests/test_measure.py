@@ -214,11 +214,12 @@ class CountErrors(Folder):
 
 
 class Startup(Folder):
-    def signals(self, wrong_armed, late_armed, wrong_current, right_current):
-        vdd_ramp = pwl([(0, 0), (300, 0), (400, 1.2)])
+    def signals(self, wrong_armed, late_armed, wrong_current, right_current, right_armed=500):
         vddh_ramp = pwl([(0, 0), (300, 0), (400, 3.3)])
-        signals = {"v(wrong_vdd_src)": vdd_ramp, "v(wrong_vddh_src)": constant(3.3), "v(late_vddh_src)": vddh_ramp}
-        for name, armed in (("wrong", wrong_armed), ("right", 500), ("late", late_armed)):
+        signals = {"v(wrong_vdd_src)": pwl([(0, 0), (300, 0), (400, 1.2)]),
+                   "v(right_vdd_src)": pwl([(0, 0), (320, 0), (420, 1.2)]),
+                   "v(wrong_vddh_src)": constant(3.3), "v(late_vddh_src)": vddh_ramp}
+        for name, armed in (("wrong", wrong_armed), ("right", right_armed), ("late", late_armed)):
             signals[f"v({name}_anode)"] = pwl([(0, 3.3), (armed - 1, 3.3), (armed, 0)])
             signals[f"v(x{name}.xseq.f)"] = constant(1.2)
             signals[f"v(x{name}.r)"] = constant(0)
@@ -235,6 +236,21 @@ class Startup(Folder):
         second = measure.startup(self.waves(1000, self.signals(600, 900, 5e-6, 2e-6), 0.5))
         self.assertAlmostEqual(second["armed_ns"], 900 + 0.1 - vdd_on, delta=0.6)
         self.assertAlmostEqual(second["vddh_absent_ua"], 5.0, delta=0.01)
+
+    def test_each_pixel_timed_from_its_own_supply(self):
+        figures = measure.startup(self.waves(1000, self.signals(900, 600, 1e-6, 1e-6, right_armed=950), 0.5))
+        self.assertAlmostEqual(figures["armed_ns"], 950 + 0.1 - (320 + 0.9 * 100), delta=0.6)
+
+    def test_absent_current_window_follows_each_supply(self):
+        signals = self.signals(900, 600, 1e-6, 1e-6)
+        signals["i(vright_vddh)"] = pwl([(0, -1e-6), (305, -1e-6), (305.5, -8e-6)])
+        figures = measure.startup(self.waves(1000, signals, 0.5))
+        # the right pixel's VDD starts at 322 ns, so its window is 272 ns to 322 ns
+        self.assertAlmostEqual(figures["vddh_absent_ua"], (8.0 * 16.75 + 1.0 * 33.25) / 50, delta=0.1)
+
+    def test_current_into_vddh_counts_by_size(self):
+        figures = measure.startup(self.waves(1000, self.signals(900, 600, -3e-6, 1e-6), 0.5))
+        self.assertAlmostEqual(figures["vddh_absent_ua"], 3.0, delta=0.01)
 
     def test_never_armed_fails(self):
         signals = self.signals(900, 600, 1e-6, 1e-6)
