@@ -68,8 +68,8 @@ limits. Where a case is not covered yet, its entry in ``signoff/pending`` says s
    * - 6
      - CI time: whole-pixel transients with a 1 ps step cap take hours on 8 cores.
      - moderate
-     - Each transient caps its step at what its edges need (20 ps to 0.2 ns), with finer steps
-       left to the simulator's error control.
+     - Each transient caps its step at what its edges need (20 ps in ``event`` to 0.5 ns in
+       ``startup``), with finer steps left to the simulator's error control.
      - CI time, recorded in the README
    * - 7
      - The shifters are sized for ss_cold but never run with VDD low and VDDH high: at

@@ -29,24 +29,41 @@ not built yet (see Status).
 
 ## Results
 
-Figures are from the schematic (transistor level, with estimated wire loads), worst case over the
-process corners tt, ss_cold and ff_hot, each at -20 C, 27 C and 85 C, from `signoff run
-signoff/aqc.toml`. No figure is from an extracted layout yet.
+Every figure below is from the schematic (transistor level, with junction areas and estimated wire
+loads), from `signoff run signoff/aqc.toml`, and is the worst over the corners tt, ss_cold and
+ff_hot, each at -20 C, 27 C and 85 C, unless a single point is named. No figure is from an extracted
+layout yet.
 
 | figure | limit | result | worst point |
 |---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | RESULT_DELAY | |
-| Quench, DET 50% to anode at 0.9 VDDH | 3 ns or less (stretch 1.5 ns) | RESULT_QUENCH | |
-| Reset, TEND 50% to anode below 125 mV | 4 ns or less | RESULT_RESET | |
-| Dead time at V_DT = 1.08 V | 10 ns or less | RESULT_SHORT | |
-| Dead time at V_DT = 0 V | 100 ns or more | RESULT_LONG | |
-| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | RESULT_MISMATCH | tt |
-| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | RESULT_POWER | tt |
-| Photon train, 2 us with a gated window | 0 errors | RESULT_TRAIN | tt |
-| Scripted sequence cases | 0 errors | RESULT_SEQUENCE | all |
-| Start-up to armed, either supply first | 1000 ns or less | RESULT_STARTUP | |
+| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.32 ns | ss_cold, 85 C |
+| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.43 ns | ss_cold, 85 C |
+| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.14 ns | ss_cold, 85 C |
+| Dead time at V_DT = 1.08 V | 10 ns or less | 8.45 ns | ss_cold, 85 C |
+| Dead time at V_DT = 0 V | 100 ns or more | 128 ns (up to 500 ns) | ff_hot, -20 C |
+| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.12% | tt |
+| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 31.7 uA | tt |
+| Photon train, 2 us with a gated window | 0 errors | 0 | tt |
+| Scripted sequence cases | 0 errors | 0 | every point |
+| Start-up to armed, either supply first | 1000 ns or less | 489 ns | ss_cold, -20 C |
 | Model against transistors, detection delay | 10% or less | not built | |
 | Jitter, model estimate from .noise | stretch 20 ps | not built | |
+
+The project's own rows hold the design review's cases:
+
+| figure | limit | result | worst point |
+|---|---|---|---|
+| VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point |
+| VDDH current while VDD is absent | 10 uA or less | 0.026 uA | ff_hot, -20 C |
+| Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C |
+| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.65 ns | ss, 85 C |
+| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.10 ns | ss, 85 C |
+| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.42 ns | ss, 85 C |
+| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.77, 1.82, 4.71 ns | ff, 85 C |
+| Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C |
+
+The stretch quench of 1.5 ns is met at the three corners but not at the VDD 1.08 V, VDDH 3.63 V
+crossing (1.65 ns).
 
 CI time on 8 cores: CI_TIME.
 
