@@ -65,7 +65,7 @@ The project's own rows hold the design review's cases:
 The stretch quench of 1.5 ns is met at the three corners but not at the VDD 1.08 V, VDDH 3.63 V
 crossing (1.65 ns).
 
-CI time on 8 cores: CI_TIME.
+CI time on 8 cores: 1011 s (17 minutes), `.ci/run` in a fresh clone with an empty HOME, of which `signoff run` took 1007 s.
 
 ## Quick start
 
