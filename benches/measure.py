@@ -12,7 +12,10 @@ RESTORED_V = 0.125
 QUENCHED_SHARE = 0.9
 COUNT_WINDOW_S = 1.5e-9
 AVALANCHE_WINDOW_S = 0.2e-9
+AVALANCHE_END = 0.05
 CONDUCTING_V = 0.5
+REARM_WINDOW_S = 1e-9
+AVALANCHE_CURRENT = "@b.xspad.baval[i]"
 
 
 class WaveError(Exception):
@@ -171,6 +174,13 @@ def shoot_through_charge(waves, start, stop):
     return max(charge, 0.0)
 
 
+def rearm_lag(waves, times):
+    """Anode restored to the reset gate falling below the NMOS threshold, in seconds."""
+    reset_on = first_crossing(waves, "v(xdut.r_h)", CONDUCTING_V, True, times["timer_end"], "R_H on")
+    reset_off = first_crossing(waves, "v(xdut.r_h)", CONDUCTING_V, False, reset_on, "R_H off")
+    return reset_off - times["restored"]
+
+
 def event(waves):
     times = event_times(waves)
     return {
@@ -179,6 +189,7 @@ def event(waves):
         "reset_ns": (times["restored"] - times["timer_end"]) * 1e9,
         "dead_ns": (times["restored"] - times["detect"]) * 1e9,
         "shoot_pc": shoot_through_charge(waves, times["detect"], times["restored"] + 1e-9) * 1e12,
+        "rearm_lag_ns": rearm_lag(waves, times) * 1e9,
     }
 
 
@@ -196,28 +207,56 @@ def power(waves, events=10):
     return {"supply_ua": average(waves.time, current, start, stop) * 1e6}
 
 
+def classify_photons(waves):
+    """Each photon that starts an avalanche of its own or meets an armed pixel, with its class.
+
+    A photon that arrives while an avalanche is already under way belongs to that avalanche and is
+    left out. The classes are "armed" (anode below 125 mV or F set), "reset" (an avalanche in the
+    reset before the trip, while R is high) and "other" (an avalanche that needs no count).
+    """
+    vdd = waves.level("v(vdd_src)")
+    time = waves.time
+    photons = crossings(time, waves["v(photon)"], PHOTON_LEVEL, True)
+    avalanches = crossings(time, waves["v(xspad.held)"], AVALANCHE_LEVEL, True)
+    claimed = set()
+    found = []
+    for photon in photons:
+        if waves.at("v(xspad.held)", photon) > AVALANCHE_LEVEL:
+            continue
+        started = [when for when in avalanches if photon <= when <= photon + AVALANCHE_WINDOW_S]
+        if started and started[0] in claimed:
+            continue
+        if started:
+            claimed.add(started[0])
+        armed = waves.at("v(anode)", photon) < RESTORED_V or waves.at("v(xdut.xseq.f)", photon) > vdd / 2
+        if armed:
+            found.append((photon, "armed"))
+        elif started and waves.at("v(xdut.r)", photon) > vdd / 2:
+            found.append((photon, "reset"))
+        elif started:
+            found.append((photon, "other"))
+    return found
+
+
 def count_errors(waves):
     """Photons on an armed pixel with no count, and counts that no photon explains."""
     vdd = waves.level("v(vdd_src)")
     time = waves.time
     photons = crossings(time, waves["v(photon)"], PHOTON_LEVEL, True)
-    avalanches = crossings(time, waves["v(xspad.held)"], AVALANCHE_LEVEL, True)
     counts = crossings(time, waves["v(out)"], vdd / 2, True)
     reset_ends = crossings(time, waves["v(xdut.r)"], vdd / 2, False)
 
+    # an avalanche in the reset may be counted at once, and at the latest just after R ends
     required, optional = [], []
-    for photon in photons:
-        armed = waves.at("v(anode)", photon) < RESTORED_V or waves.at("v(xdut.xseq.f)", photon) > vdd / 2
-        avalanched = any(photon <= when <= photon + AVALANCHE_WINDOW_S for when in avalanches)
-        in_reset = waves.at("v(xdut.r)", photon) > vdd / 2
-        if armed:
+    for photon, kind in classify_photons(waves):
+        if kind == "armed":
             required.append((photon, photon + COUNT_WINDOW_S))
-        elif avalanched and in_reset:
+        elif kind == "reset":
             later = [when for when in reset_ends if when > photon]
             if not later:
                 raise WaveError(f"photon at {photon * 1e9:.3f} ns met a reset that never ended")
-            required.append((later[0], later[0] + COUNT_WINDOW_S))
-        elif avalanched:
+            required.append((photon, later[0] + COUNT_WINDOW_S))
+        else:
             optional.append((photon, photon + COUNT_WINDOW_S))
 
     unused = list(counts)
@@ -241,7 +280,50 @@ def count_errors(waves):
     }
 
 
+def avalanche_charge(waves, photon):
+    """Charge through the diode from photon to the end of the avalanche it started, in coulombs."""
+    end = first_crossing(waves, "v(xspad.held)", AVALANCHE_END, False, photon, "end of avalanche")
+    return integral(waves.time, waves[AVALANCHE_CURRENT], photon, end)
+
+
+def integral(time, values, start, stop):
+    return average(time, values, start, stop) * (stop - start)
+
+
+def latencies(waves):
+    """Worst count latency and charge of avalanches in the reset, and latency just after re-arm."""
+    vdd = waves.level("v(vdd_src)")
+    counts = crossings(waves.time, waves["v(out)"], vdd / 2, True)
+    restorations = crossings(waves.time, waves["v(anode)"], RESTORED_V, False)
+    in_reset, rearmed = [], []
+    for photon, kind in classify_photons(waves):
+        later = [when for when in counts if when >= photon]
+        if kind == "reset":
+            if not later:
+                raise WaveError(f"avalanche in reset at {photon * 1e9:.3f} ns was never counted")
+            in_reset.append((later[0] - photon, avalanche_charge(waves, photon)))
+        elif kind == "armed" and any(0 <= photon - when <= REARM_WINDOW_S for when in restorations):
+            if not later:
+                raise WaveError(f"photon at {photon * 1e9:.3f} ns after re-arm was never counted")
+            rearmed.append(later[0] - photon)
+    if not in_reset:
+        raise WaveError("no avalanche in the reset before the trip")
+    if not rearmed:
+        raise WaveError("no photon within 1 ns of the anode's restoration")
+    return {
+        "reset_latency_ns": max(latency for latency, _ in in_reset) * 1e9,
+        "reset_charge_pc": max(charge for _, charge in in_reset) * 1e12,
+        "rearm_latency_ns": max(rearmed) * 1e9,
+    }
+
+
 def sequence(waves):
+    figures = count_errors(waves)
+    figures.update(latencies(waves))
+    return figures
+
+
+def gate_hold(waves):
     figures = count_errors(waves)
     figures["sense_max_v"] = max(waves["v(xdut.xdet.sense)"])
     return figures
@@ -288,6 +370,7 @@ BENCHES = {
     "power": power,
     "train": count_errors,
     "sequence": sequence,
+    "gate_hold": gate_hold,
     "startup": startup,
 }
 

@@ -1,6 +1,7 @@
 """Tests of the bench measurements"""
 
 import io
+import json
 import os
 import sys
 import tempfile
@@ -131,6 +132,14 @@ class Event(Folder):
         self.assertAlmostEqual(figures["reset_ns"], 21.5 - 20.0, delta=0.002)
         self.assertAlmostEqual(figures["dead_ns"], 21.5 - 10.30, delta=0.002)
         self.assertEqual(figures["shoot_pc"], 0.0)
+        # R_H falls through 0.5 V at 21.6 + 0.1 * 2.8 / 3.3 ns, after the anode is restored at 21.5 ns
+        self.assertAlmostEqual(figures["rearm_lag_ns"], 21.6 + 0.1 * 2.8 / 3.3 - 21.5, delta=0.002)
+
+    def test_rearm_lag_before_restoration_is_negative(self):
+        signals = event_signals()
+        signals["v(xdut.r_h)"] = pwl([(0, 0), (20.4, 0), (20.5, 3.3), (21.3, 3.3), (21.4, 0)])
+        figures = measure.event(self.waves(30, signals))
+        self.assertAlmostEqual(figures["rearm_lag_ns"], 21.3 + 0.1 * 2.8 / 3.3 - 21.5, delta=0.002)
 
     def test_shoot_through_charge(self):
         figures = measure.event(self.waves(30, event_signals(overlap=True)))
@@ -200,17 +209,97 @@ class CountErrors(Folder):
                                              avalanches=[]))
         self.assertEqual(measure.count_errors(waves)["errors"], 0)
 
-    def test_photon_in_reset_counts_at_reset_end(self):
+    def test_photon_in_reset_counts_until_reset_end(self):
         reset = [(0, 0), (4, 0), (4.05, 1.2), (10, 1.2), (10.05, 0)]
         in_reset = dict(anode=[(0, 1.5)], flag=[(0, 0)], reset=reset)
-        on_time = measure.count_errors(self.waves(20, count_signals([5], [10.6], **in_reset)))
-        self.assertEqual(on_time["errors"], 0)
-        early = measure.count_errors(self.waves(20, count_signals([5], [5.5], **in_reset)))
-        self.assertEqual((early["missed"], early["unexplained"]), (1, 1))
+        for count in (5.5, 10.6):
+            figures = measure.count_errors(self.waves(20, count_signals([5], [count], **in_reset)))
+            self.assertEqual(figures["errors"], 0)
+        late = measure.count_errors(self.waves(20, count_signals([5], [11.7], **in_reset)))
+        self.assertEqual((late["missed"], late["unexplained"]), (1, 1))
+        before = measure.count_errors(self.waves(20, count_signals([5], [4.5], **in_reset)))
+        self.assertEqual((before["missed"], before["unexplained"]), (1, 1))
+
+    def test_photon_before_avalanche_crossing_joins_it(self):
+        # both photons come before the avalanche crosses half way, which the first one started
+        waves = self.waves(20, count_signals([5.0, 5.02], [5.6], avalanches=[5.03], **self.armed))
+        self.assertEqual(measure.count_errors(waves)["errors"], 0)
+
+    def test_photons_far_apart_need_two_counts(self):
+        waves = self.waves(20, count_signals([5.0, 5.5], [5.6], **self.armed))
+        self.assertEqual(measure.count_errors(waves)["missed"], 1)
 
     def test_flag_arms_before_restoration(self):
         waves = self.waves(20, count_signals([5], [], anode=[(0, 0.3)], flag=[(0, 1.2)], reset=[(0, 1.2)]))
         self.assertEqual(measure.count_errors(waves)["missed"], 1)
+
+
+class CountCases(Folder):
+    """Cases that a Poisson photon train meets, each in tests/cases"""
+
+    def check_case(self, name):
+        with open(os.path.join(CASES, name)) as handle:
+            case = json.load(handle)
+        signals = {column: pwl(points) for column, points in case["signals"].items()}
+        figures = measure.count_errors(self.waves(case["stop_ns"], signals))
+        self.assertEqual(figures["errors"], case["errors"], case["about"])
+
+    def test_prompt_count_at_end_of_reset(self):
+        self.check_case("count_prompt_end_of_reset.json")
+
+    def test_photon_in_avalanche_under_way(self):
+        self.check_case("count_photon_in_avalanche.json")
+
+
+def reset_signals(photons, counts, charges, rearm_photon=40.5, rearm_count=40.9):
+    """Avalanches in resets, each 1 ns of current carrying its charge in pC, then a re-armed photon"""
+    signals = count_signals(photons + [rearm_photon], counts + [rearm_count],
+                            anode=[(0, 1.5), (40, 1.5), (40.2, 0.05)], flag=[(0, 0)],
+                            reset=[(0, 0)] + [point for start in photons
+                                              for point in ((start - 1, 0), (start - 0.98, 1.2),
+                                                            (start + 3, 1.2), (start + 3.02, 0))])
+    points = [(0, 0)]
+    for start, charge in zip(photons, charges):
+        points += [(start + 0.02, 0), (start + 0.021, charge * 1e-3), (start + 1.02, charge * 1e-3),
+                   (start + 1.021, 0)]
+    signals[measure.AVALANCHE_CURRENT] = pwl(points)
+    held = [(0, 0)]
+    for start in photons + [rearm_photon]:
+        held += [(start, 0), (start + 0.02, 1), (start + 1.05, 1), (start + 1.07, 0)]
+    signals["v(xspad.held)"] = pwl(held)
+    return signals
+
+
+class Latencies(Folder):
+    def test_known_latency_and_charge(self):
+        figures = measure.latencies(self.waves(50, reset_signals([10], [12.0], [4.0])))
+        self.assertAlmostEqual(figures["reset_latency_ns"], 12.01 - 10.01, delta=0.005)
+        self.assertAlmostEqual(figures["reset_charge_pc"], 4.0, delta=0.02)
+        self.assertAlmostEqual(figures["rearm_latency_ns"], 40.91 - 40.51, delta=0.005)
+
+    def test_worst_in_both_orders(self):
+        for counts, charges in (([11.0, 23.0], [2.0, 5.0]), ([13.0, 21.0], [5.0, 2.0])):
+            figures = measure.latencies(self.waves(50, reset_signals([10, 20], counts, charges)))
+            self.assertAlmostEqual(figures["reset_latency_ns"], 3.0, delta=0.005)
+            self.assertAlmostEqual(figures["reset_charge_pc"], 5.0, delta=0.02)
+
+    def test_no_avalanche_in_reset_fails(self):
+        signals = reset_signals([10], [12.0], [4.0])
+        signals["v(xdut.r)"] = constant(0)
+        with self.assertRaises(measure.WaveError):
+            measure.latencies(self.waves(50, signals))
+
+    def test_uncounted_avalanche_fails(self):
+        signals = reset_signals([10], [], [4.0])
+        signals["v(out)"] = constant(0)
+        with self.assertRaises(measure.WaveError):
+            measure.latencies(self.waves(50, signals))
+
+    def test_missing_current_fails(self):
+        signals = reset_signals([10], [12.0], [4.0])
+        del signals[measure.AVALANCHE_CURRENT]
+        with self.assertRaises(measure.WaveError):
+            measure.latencies(self.waves(50, signals))
 
 
 class Startup(Folder):
@@ -259,12 +348,12 @@ class Startup(Folder):
             measure.startup(self.waves(1000, signals, 0.5))
 
 
-class Sequence(Folder):
+class GateHold(Folder):
     def test_sense_peak_in_both_orders(self):
         base = count_signals([], [], anode=[(0, 0)], flag=[(0, 1.2)], reset=[(0, 0)])
         for sense, peak in (([(0, 0.2), (5, 1.1), (10, 0.3)], 1.1), ([(0, 0.9), (5, 0.1), (10, 0.4)], 0.9)):
             base["v(xdut.xdet.sense)"] = pwl(sense)
-            self.assertAlmostEqual(measure.sequence(self.waves(20, base))["sense_max_v"], peak, delta=1e-6)
+            self.assertAlmostEqual(measure.gate_hold(self.waves(20, base))["sense_max_v"], peak, delta=1e-6)
 
 
 class Main(Folder):
