@@ -66,8 +66,10 @@ CLATE_LOAD late_out_buffered 0 10f
 * timers trip apart. With gear, or with the default vntol (1 uV) and abstol (1 pA), one corner point
 * or another stopped with 'timestep too small' at a regenerative edge (a timer trip, a shifter leaving
 * its forced state, the end of a hold with VDDH absent). Trap with vntol 10 uV and abstol 10 pA ran at
-* all nine points; the figures here are hundreds of nanoseconds and tens of nanoamperes.
-.option method=trap vntol=1e-5 abstol=1e-11
+* all nine points; the figures here are hundreds of nanoseconds and tens of nanoamperes. With the
+* reset replica added, tt and ff_hot -20 C stopped the same way at the VDDH-first pixel's timer end;
+* trtol=1 (7 by default) holds the step to a tighter truncation error there.
+.option method=trap vntol=1e-5 abstol=1e-11 trtol=1
 .tran 20p 1500n 0 0.5n
 .control
 set wr_singlescale

@@ -3,10 +3,10 @@
 
 * anode path
 XDET ANODE VCLAMP DET VDD VSS det
-XSW ANODE QN_H R_H VDD VDDH VSS switch
+XSW ANODE QN_H R_H RLATE VDD VDDH VSS switch
 
 * sequencer and dead-time timer
-XSEQ DET GATE TEND QOFF ROFF Q R START OUT VDD VSS seq
+XSEQ DET GATE TEND QOFF ROFF RLATE Q R START OUT VDD VSS seq
 XTMR START VDT TEND VDD VSS timer
 
 * shifters: the quench switch takes YB, the reset switch takes Y
@@ -17,6 +17,7 @@ XLSR R R_H RN_H ROFF VDD VDDH VSS lshift
 XCWANODE ANODE VSS cparasitic c=8f
 XCWQN QN_H VSS cparasitic c=6f
 XCWR R_H VSS cparasitic c=6f
+XCWRLATE RLATE VSS cparasitic c=3f
 XCWDET DET VSS cparasitic c=3f
 XCWQOFF QOFF VSS cparasitic c=4f
 XCWROFF ROFF VSS cparasitic c=4f

@@ -25,9 +25,4 @@ XM8 STACK SENSE VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u
 XM9 DET SENSEB VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ low trip so DET falls early in reset
 XM10 DET SENSEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half the table inverter, which takes 50 ps into 10 fF (inverter_lv.csv)
 
-* wire loads
-XCW1 SENSE VSS cparasitic c=1f
-XCW2 SENSEB VSS cparasitic c=1f
-XCW3 DET VSS cparasitic c=1f
-
 .ends det

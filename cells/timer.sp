@@ -14,12 +14,12 @@ XM5 ramp enable VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=
 
 * discharge path
 XM6 ramp enable sink VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ under 50 mV at the short-end current
-XM7 sink VDT VSS VSS sg13_lv_nmos w=4.4u l=4.5u as=1.496p ad=1.496p ps=9.48u pd=9.48u $ 4.9 ns at 1.08 V ss 85 C, 20 um2 for 1.3% at 47 ns
+XM7 sink VDT VSS VSS sg13_lv_nmos w=4.4u l=4.5u as=1.496p ad=1.496p ps=9.48u pd=9.48u $ ramp 1.4 ns at 1.08 V ss 85 C, 20 um2 for 1.3% at 47 ns
 
 * minimum current
 * A thick-oxide device sets the V_DT = 0 V hold. A stack of long thin-oxide devices holds enough
 * channel charge to make a START that follows re-arm closely run 10% long.
-XM8 sink VDD VSS VSS sg13_hv_nmos w=0.32u l=10u as=0.1088p ad=0.1088p ps=1.32u pd=1.32u $ 126 ns ff -20 C to 496 ns ss -20 C
+XM8 sink VDD VSS VSS sg13_hv_nmos w=0.32u l=12u as=0.1088p ad=0.1088p ps=1.32u pd=1.32u $ 141 ns ff -20 C to 591 ns ss -20 C
 
 * sink clear
 * Sink is cleared while START is low. Otherwise the charge it shares with the ramp depends on how
@@ -30,8 +30,8 @@ XM9 sink start_inv VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * Feedback is on the NMOS side only. The falling trip is then the stack's own threshold and no
 * PMOS feedback device draws crowbar current through the slow part of the ramp.
 XM10 schmitt_supply start_inv VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM11 pullup ramp schmitt_supply VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ falling trip 0.47 V ss to 0.61 V ff 85 C
-XM12 trip ramp pullup VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM11 pullup ramp schmitt_supply VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ falling trip 0.53 V ss to 0.69 V ff; W for a 4.4 ns short end at ss 85 C
+XM12 trip ramp pullup VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13 pulldown ramp VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, limits crowbar near the trip to 2 uA at tt
 XM14 trip ramp pulldown VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XM15 VDD trip pulldown VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 0.38 V hysteresis at tt
@@ -49,13 +49,5 @@ XM19 tend_inv START nand VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 XM20 nand trip VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM21 TEND tend_inv VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 10 fF load
 XM22 TEND tend_inv VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-XCW1 ramp VSS cparasitic c=5f
-XCW2 sink VSS cparasitic c=2f
-XCW3 enable VSS cparasitic c=2f
-XCW4 trip VSS cparasitic c=1f
-XCW5 TEND VSS cparasitic c=2f
-XCW6 start_inv VSS cparasitic c=1f
 
 .ends timer
