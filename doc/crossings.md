@@ -1,0 +1,102 @@
+# Crossings
+
+Each block testbench in benches/blocks/ is run once at each corner below, outside CI, at the crossings that the specification's ranges allow: slow and cold at high supplies, fast and hot at low supplies, and the passives against the transistors. This record was made by `make crossings`, which runs `signoff sim crossings/crossings.toml det lshift seq switch timer -j 2 --out build/crossings` and then writes this page with tools/crossings_record.py from the run's log. The run times are wall-clock times of one ngspice run on one thread.
+
+## Corners
+
+| corner | process | passives | VDD (V) | VDDH (V) | temperature (C) |
+|---|---|---|---|---|---|
+| ss_cold_high | ss | res wcs, cap wcs, hbt wcs | 1.32 | 3.63 | -20 |
+| ff_hot_low | ff | res bcs, cap bcs, hbt bcs | 1.08 | 2.97 | 85 |
+| ss_bcs_hot | ss | res bcs, cap bcs, hbt bcs | 1.08 | 2.97 | 85 |
+| ff_wcs_cold | ff | res wcs, cap wcs, hbt wcs | 1.32 | 3.63 | -20 |
+
+## Figures
+
+### det
+
+Cells: det (extracted layout), seq (schematic).
+
+| figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|
+| delay_ns | 0.2951 | 0.208 | 0.3236 | 0.1826 |
+| rise_ns | 0.2527 | 0.1774 | 0.2911 | 0.1432 |
+| fall_ns | 0.2341 | 0.2039 | 0.3278 | 0.1529 |
+| trip_v | 0.4874 | 0.3623 | 0.3842 | 0.4536 |
+| anode_trip_v | 0.4876 | 0.3624 | 0.3844 | 0.4538 |
+| sense_max_v | 0.8486 | 1.036 | 0.9291 | 0.9627 |
+| run time (s) | 8 | 7 | 6 | 8 |
+
+### lshift
+
+Cells: lshift (schematic).
+
+| figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|
+| y_rise_ns | 0.3934 | 0.4459 | 0.6264 | 0.2915 |
+| yb_fall_ns | 0.4456 | 0.5013 | 0.7025 | 0.3297 |
+| off_fall_ns | 0.2383 | 0.2305 | 0.36 | 0.1661 |
+| y_fall_ns | 0.3672 | 0.4247 | 0.5835 | 0.2732 |
+| yb_rise_ns | 0.2938 | 0.3507 | 0.4777 | 0.2228 |
+| off_rise_ns | 0.6164 | 0.6906 | 0.9976 | 0.4456 |
+| run time (s) | 7 | 8 | 9 | 9 |
+
+### seq
+
+Cells: seq (schematic).
+
+| figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|
+| errors | 0 | 0 | 0 | 0 |
+| det_to_q_ns | 0.2856 | 0.2936 | 0.4563 | 0.1975 |
+| det_to_out_ns | 0.2427 | 0.2485 | 0.3884 | 0.1666 |
+| abort_ns | 0.2517 | 0.2763 | 0.4222 | 0.1815 |
+| tend_to_r_ns | 0.4394 | 0.4598 | 0.7298 | 0.3064 |
+| run time (s) | 19 | 21 | 17 | 19 |
+
+### switch
+
+Cells: switch (extracted layout).
+
+| figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|
+| anode_v | 2.447 | 2.449 | 2.451 | 2.445 |
+| quench_ns | 0.4082 | 0.1733 | 0.2537 | 0.2492 |
+| reset_ns | 0.5209 | 0.5642 | 0.7007 | 0.4144 |
+| trip_ns | 0.4205 | 0.4261 | 0.541 | 0.3274 |
+| rlate_ns | 1.081 | 0.9656 | 1.285 | 0.8067 |
+| rlate_margin | 2.571 | 2.266 | 2.376 | 2.464 |
+| run time (s) | 3 | 3 | 3 | 3 |
+
+### timer
+
+Cells: timer (extracted layout).
+
+| figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
+|---|---|---|---|---|
+| trip_v | 0.6776 | 0.5786 | 0.5511 | 0.6914 |
+| delay_0v_ns | 249.5 | 231.6 | 379.1 | 163.3 |
+| ramp_0v_ns | 248.8 | 231.1 | 377.6 | 163 |
+| delay_0v29_ns | 126 | 23.18 | 54.71 | 40.91 |
+| ramp_0v29_ns | 122 | 18.59 | 47.07 | 37.87 |
+| delay_1v08_ns | 2.561 | 2.848 | 3.929 | 1.947 |
+| ramp_1v08_ns | 0.8472 | 0.7241 | 1.131 | 0.6018 |
+| run time (s) | 9 | 9 | 11 | 9 |
+
+## Rows
+
+The rows of crossings/crossings.toml, as signoff judged them.
+
+| row | figure | result |
+|---|---|---|
+| det_delay | det.delay_ns | met on the schematic: 0.3235526 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.18264 to 0.32355 |
+| det_sense_level | det.sense_max_v | met on the schematic: 1.03653 V (at most 1.32) at ff_hot_low; 4 values from 0.84864 to 1.0365 |
+| lshift_quench_edge | lshift.yb_fall_ns | met on the schematic: 0.7024926 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.32967 to 0.70249 |
+| switch_replica_margin | switch.rlate_margin | met: 2.266297 (at least 1.7) at ff_hot_low; 4 values from 2.2663 to 2.5714 |
+| timer_short | timer.delay_1v08_ns | met: 3.929427 ns (at most 5) at ss_bcs_hot; 4 values from 1.9468 to 3.9294 |
+| timer_hold_long | timer.delay_0v_ns | met: 163.2817 ns (at least 100) at ff_wcs_cold; 4 values from 163.28 to 379.05 |
+| seq_function | seq.errors | met on the schematic: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0 |
+
+## Failures and misses
+
+Every run gave all of its figures, and every row was met.
