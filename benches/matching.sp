@@ -2,9 +2,10 @@
 .include benches/spad.sp
 .include benches/fixture.sp
 .include cells/aqc_pixel.sp
-.param vdt=0.2916
+.param vdt=0.2957
 * V_DT for 50 ns at tt, from 'signoff sim signoff/aqc.toml matching --corner tt --samples 0
-* --at vdt=0.285,0.29,0.295' (53.55, 50.82 and 48.27 ns, schematic), interpolated
+* --at vdt=0.28,0.29,0.30' (59.47, 53.17 and 47.72 ns; extracted det, switch and timer, estimated
+* wiring between blocks), interpolated on the log of the dead time
 
 * power up with the gate high, release it to arm, then one photon
 VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)

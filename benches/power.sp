@@ -4,7 +4,8 @@
 .include cells/aqc_pixel.sp
 .param vdt=0.401
 * V_DT for 20 ns at tt, from 'signoff sim signoff/aqc.toml matching --corner tt --samples 0
-* --at vdt=0.39,0.40,0.41' (21.54, 20.14 and 18.90 ns, schematic), interpolated
+* --at vdt=0.38,0.40,0.42' (23.21, 20.13 and 17.70 ns; extracted det, switch and timer, estimated
+* wiring between blocks), interpolated on the log of the dead time
 
 * power up with the gate high, release it to arm, then a photon every 100 ns
 VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)

@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan of record was reviewed before design work by reviewers who saw only the requirements and the
-plan, and a second set of cases was found later by reading the plan against the specification. Each
-case that held is listed below with its fix and the testbench or run that covers it. Rows and
-figures named in the last column are in ``signoff/aqc.toml`` (the project's rows) or in the locked
-limits. Where a case is not covered yet, its entry in ``signoff/pending`` says so.
+plan (cases 1 to 6). The first landing, every block at transistor level on the schematic, was reviewed
+from its netlists, testbenches and waveforms at ss_cold 85 C, with a Poisson photon train at
+80 Mphoton/s that the testbenches do not contain (cases 7 to 11), and the changed plan was reviewed
+once more by a reviewer who had no part in it (cases 12 to 16). Cases 17 to 19 were found by reading
+the plan against the specification. Each case that held is listed below with its fix and the
+testbench or run that covers it. Rows and figures named in the last column are in
+``signoff/aqc.toml`` (the project's rows) or in the locked limits. Where a case is not covered yet,
+its entry in ``signoff/pending`` says so.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +76,96 @@ limits. Where a case is not covered yet, its entry in ``signoff/pending`` says s
        ``startup``), with finer steps left to the simulator's error control.
      - CI time, recorded in the README
    * - 7
+     - A photon in the reset while the anode is between the breakdown point (2.5 V) and the
+       detector's trip (0.42 V): the reset NMOS holds a 2.1 mA avalanche with the anode at 1.45 V
+       until the time-out ends R, 13 ns at ss_cold 85 C. About 25 pC flows and the count comes
+       12 ns late, a wrong arrival time for a fluorescence pixel. In the 80 Mphoton/s train one
+       dead time stretched to 67 ns.
+     - serious
+     - The reset is aborted. A replica of the reset path in ``switch`` raises RLATE 1.4 to 1.7
+       times later than a normal reset's DET fall. RLATE ends R and enables the set, so an
+       avalanche that still holds DET high is counted and quenched (1.70 ns and 4.67 pC at
+       worst, extracted leaves).
+     - ``sequence``: photons in the reset early, midway and late before the trip, at every corner
+       and temperature and at both supply crossings (rows reset_avalanche_latency, 3 ns, and
+       reset_avalanche_charge, 6 pC)
+   * - 8
+     - The reset gate stays on 1.6 ns after the anode is restored (ss_cold 85 C), and F is set
+       0.05 ns to 0.25 ns after the anode's 125 mV point, so a photon there is counted up to
+       1.5 ns late.
+     - moderate
+     - The reset tail is removed and R falls from the F set itself, so the lag at ss_cold 85 C
+       went from 1.76 ns to 1.06 ns. The reset switch opens with the anode within 45 mV of
+       ground at every point.
+     - ``event`` prints the re-arm lag (anode at 125 mV to R_H below 0.5 V); ``sequence`` prints
+       the count latency of the photon at the restored anode plus 0.2 ns (printed figures)
+   * - 9
+     - At a fixed V_DT the dead time spreads 2.3 times over the corners at the short end and 3.9
+       times at the long end, and near 50 ns it moves 10% for 10 mV of V_DT, so a dead time
+       cannot be set from a number alone.
+     - moderate
+     - No row. The model gives V_DT for a wanted dead time at each corner and temperature, and
+       the datasheet plots dead time against V_DT at every corner.
+     - Model tests and datasheet curves, not built yet (``model`` and ``datasheet`` in
+       ``signoff/pending``)
+   * - 10
+     - The quench starts 1.1 ns after DET at ss_cold 85 C, after the avalanche has stopped by
+       itself, so the stretch quench of 1.5 ns is missed at VDD 1.08 V with VDDH 3.63 V
+       (1.65 ns).
+     - minor
+     - Margin, not a fault. A faster quench shifter is the lever if the stretch row is wanted.
+     - ``event``: quench_fast (stretch) and the crossing row quench_vdd_low_vddh_high
+   * - 11
+     - CI took 21 minutes in a fresh clone, and the ``sequence`` testbench at ff 85 C with VDDH
+       2.97 V alone ran over 5 minutes. Extracted netlists, block testbenches and faults add to it.
+     - moderate
+     - The scripted cases were packed into 760 ns, and the 1 us GATE hold moved to its own
+       testbench, ``gate_hold``, which runs in parallel with coarser steps.
+     - CI time and each testbench's time in the README
+   * - 12
+     - The abort delay has little room at ss 85 C with VDD 1.08 V and VDDH 3.63 V: a VDD gate
+       chain is 1.48 times faster at VDD 1.32 V while the anode falls slower at VDDH 2.97 V, and
+       a short GATE pulse in the reset stalls the anode. Waiting for the shifter to open R_H
+       after the abort adds about 0.8 ns of avalanche.
+     - serious
+     - The replica is a twentieth of the reset NMOS on the same gate, discharging a MIM from
+       VDDH, so it tracks both supplies. It starts from R_H and is recharged whenever R_H falls.
+       R_H is not discharged directly, because the worst charge is 4.67 pC without it. The F set
+       also needs ROFF or Qd low, since a short GATE pulse otherwise left a runt quench pulse.
+     - ``sequence``: a 0.8 ns GATE pulse 0.3 ns after R_H rises, with function_corners and the
+       crossing function rows; the latency and charge rows above; ``switch`` block row
+       switch_rlate_margin (1.7 or more)
+   * - 13
+     - A re-arm flag taken from the anode would set H while DET still lags the anode by 0.2 ns
+       to 0.3 ns, so every reset would end in a count.
+     - serious
+     - F is set only by DET falling while Q is low. The abort and the reset's end may follow
+       other signals, but neither enables the set from the anode.
+     - ``sequence`` errors at every point (function_corners); ``event`` re-arm lag
+   * - 14
+     - The leaves' analog configurations were thought to fail the lock check, the top would get
+       no DRC, and rows would read "extracted" while the wiring between blocks is estimated.
+     - moderate
+     - A configuration that includes no locked limits passes the lock check. Each drawn leaf has
+       its own analog configuration, and every figure on drawn blocks says "extracted leaves,
+       estimated wiring between blocks" until the top is drawn.
+     - ``signoff run`` on ``signoff/det.toml``, ``switch.toml`` and ``timer.toml``; the source
+       column of the README's results
+   * - 15
+     - The mask chain as planned had no reset and no update latch, so its output is unknown after
+       reset and bits passing through the chain reach the gate input while shifting.
+     - moderate
+     - A reset clears the chain and the latch, and the latch loads only on an update strobe.
+     - logic_reset, logic_bench and the mask testbench, not built yet (``logic`` in
+       ``signoff/pending``)
+   * - 16
+     - CI would pass 30 minutes once faults, a 30-sample mismatch run and extracted netlists are
+       added, because ``sequence`` took 48% of the summed run time.
+     - moderate
+     - ``sequence`` is shortened and split (case 11), and the circuit fault is aimed at a block
+       testbench.
+     - CI time and each testbench's time in the README
+   * - 17
      - The shifters are sized for ss_cold but never run with VDD low and VDDH high: at
        1.08 V against 3.63 V the cross-coupled PMOS is about 1.7 times stronger while the
        pull-downs gain nothing, so the quench can come late. The opposite pair (1.32 V, 2.97 V)
@@ -81,7 +175,7 @@ limits. Where a case is not covered yet, its entry in ``signoff/pending`` says s
        the ``event`` and ``sequence`` testbenches at -20 C and 85 C.
      - Rows quench, reset, dead_short and function at ``vdd_low_vddh_high`` (ss) and
        ``vdd_high_vddh_low`` (ff)
-   * - 8
+   * - 18
      - Only the leaves would get layout keys. The testbenches include the hand-written
        ``aqc_pixel.sp`` with estimated wire loads, so a swapped top-level wire or an extra
        0.2 pF on the anode route would pass every row.
@@ -89,7 +183,7 @@ limits. Where a case is not covered yet, its entry in ``signoff/pending`` says s
      - The top cell ``aqc_pixel`` gets its own layout key with DRC and LVS, and the binding rows
        run on its extracted netlist without the estimated wire loads.
      - Not built yet: the layout item in ``signoff/pending``
-   * - 9
+   * - 19
      - SENSE drives only MOS gates, so the clamp's subthreshold current charges it above
        VCLAMP less the threshold during a long hold, towards 1.6 V at ff_hot, beyond the sg13_lv
        rating.

@@ -1,0 +1,52 @@
+"""Tests of the run time summary"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import bench_times  # noqa: E402
+
+
+def make_run(folder, start, stop, post=None):
+    os.makedirs(folder)
+    for name, when in (("run.log.cmd", start), ("run.log", stop), ("post.log", post)):
+        if when is not None:
+            path = os.path.join(folder, name)
+            open(path, "w").close()
+            os.utime(path, (when, when))
+
+
+class BenchTimes(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.spec = self.folder.name
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_sums_runs_of_each_bench(self):
+        make_run(os.path.join(self.spec, "event", "tt"), 1000, 1040)
+        make_run(os.path.join(self.spec, "event", "ss_cold"), 1000, 1060, post=1062)
+        make_run(os.path.join(self.spec, "startup", "tt"), 2000, 2150)
+        times = bench_times.bench_times(self.spec)
+        self.assertEqual(times["event"], (102, 2))
+        self.assertEqual(times["startup"], (150, 1))
+
+    def test_run_without_log_fails(self):
+        make_run(os.path.join(self.spec, "event", "tt"), 1000, None)
+        with self.assertRaises(bench_times.TimeError):
+            bench_times.bench_times(self.spec)
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(bench_times.TimeError):
+            bench_times.bench_times(os.path.join(self.spec, "absent"))
+
+    def test_empty_folder_fails(self):
+        with self.assertRaises(bench_times.TimeError):
+            bench_times.bench_times(self.spec)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Run time of each testbench, summed over its runs in a signoff spec folder."""
+
+import argparse
+import os
+import sys
+
+
+class TimeError(Exception):
+    pass
+
+
+def run_seconds(folder):
+    """From the command file written at a run's start to its last log."""
+    start = os.path.join(folder, "run.log.cmd")
+    if not os.path.isfile(start):
+        raise TimeError(f"{folder} has no run.log.cmd")
+    logs = [os.path.join(folder, name) for name in ("run.log", "post.log") if os.path.isfile(os.path.join(folder, name))]
+    if not logs:
+        raise TimeError(f"{folder} has no run.log")
+    return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(start)
+
+
+def bench_times(spec_folder):
+    """Summed seconds and the number of runs of each bench."""
+    if not os.path.isdir(spec_folder):
+        raise TimeError(f"no folder {spec_folder}")
+    times = {}
+    for bench in sorted(os.listdir(spec_folder)):
+        bench_folder = os.path.join(spec_folder, bench)
+        if not os.path.isdir(bench_folder):
+            continue
+        runs = [os.path.join(bench_folder, run) for run in sorted(os.listdir(bench_folder))]
+        runs = [run for run in runs if os.path.isdir(run)]
+        if runs:
+            times[bench] = (sum(run_seconds(run) for run in runs), len(runs))
+    if not times:
+        raise TimeError(f"{spec_folder} holds no runs")
+    return times
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec_folder", help="for example build/signoff/aqc/spec")
+    arguments = parser.parse_args(argv[1:])
+    print(f"reading {arguments.spec_folder}", file=sys.stderr)
+    try:
+        times = bench_times(arguments.spec_folder)
+    except TimeError as error:
+        print(f"bench_times.py: {error}", file=sys.stderr)
+        return 1
+    total = sum(seconds for seconds, _ in times.values())
+    print("| testbench | runs | summed run time (s) | share |")
+    print("|---|---|---|---|")
+    for bench, (seconds, runs) in sorted(times.items(), key=lambda item: -item[1][0]):
+        print(f"| {bench} | {runs} | {seconds:.0f} | {100 * seconds / total:.0f}% |")
+    print(f"| all | {sum(runs for _, runs in times.values())} | {total:.0f} | 100% |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -7,8 +7,9 @@ dead time set by the control voltage V_DT, and then resets the anode to ground. 
 count rate against afterpulsing. The design follows the voltage-mode quench circuit of the 0.35 um
 line sensor in *Development of an Active Single-Photon Avalanche Diode Line Sensor* (diploma thesis,
 TU Wien, 2022, section 2.4), with the anode swing cut from 9.9 V to the 3.3 V that sg13_hv MOS can
-switch. Every block is at transistor level. Layout, the Python model and the pixel's mask logic are
-not built yet (see Status).
+switch. Every block is at transistor level, and the core (det, switch and timer) is drawn and
+extracted. The layout of seq, lshift and the top cell, the Python model and the pixel's mask logic
+are not built yet (see Status).
 
 ```
    V_BD + 2.5 V                                VDDH 3.3 V
@@ -19,8 +20,9 @@ not built yet (see Status).
                        |                                 |                     |
               clamp NMOS (hv)                 reset NMOS (hv) <-- R_H --[lshift]<-- R --+
               gate VCLAMP 1.6 V               keeper NMOS (hv, weak)           |        |
-                       | SENSE                                    QOFF, ROFF   |        |
-                  [skewed inverter]--[inverter]-- DET -->[ seq ]--------------+--------+
+                       |                      reset replica -- RLATE --+       |        |
+                       | SENSE                                         |  QOFF, ROFF    |
+                  [skewed inverter]--[inverter]-- DET -->[ seq ]<------+-------+--------+
                                                            |  ^   \-- OUT
                                                  GATE -----+  |
                                                      START v  | TEND
@@ -29,55 +31,91 @@ not built yet (see Status).
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction areas and estimated wire
-loads), from `signoff run signoff/aqc.toml`, and is the worst over the corners tt, ss_cold and
-ff_hot, each at -20 C, 27 C and 85 C, unless a single point is named. No figure is from an extracted
-layout yet.
+The figures below come from `signoff run` on the configurations in `signoff/`, and each is the worst
+over the corners tt, ss_cold and ff_hot, each at -20 C, 27 C and 85 C, unless a single point is
+named. The source column says what was simulated. "Extracted leaves" means that det, switch and
+timer are simulated from their extracted layouts (capacitance only), while seq and lshift are
+schematic with junction areas and the wiring between blocks is estimated in `cells/aqc_pixel.sp`.
+No figure comes from an extracted whole pixel yet.
 
-| figure | limit | result | worst point |
-|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.32 ns | ss_cold, 85 C |
-| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.43 ns | ss_cold, 85 C |
-| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.14 ns | ss_cold, 85 C |
-| Dead time at V_DT = 1.08 V | 10 ns or less | 8.45 ns | ss_cold, 85 C |
-| Dead time at V_DT = 0 V | 100 ns or more | 128 ns (up to 500 ns) | ff_hot, -20 C |
-| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.12% | tt |
-| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 31.7 uA | tt |
-| Photon train, 2 us with a gated window | 0 errors | 0 | tt |
-| Scripted sequence cases | 0 errors | 0 | every point |
-| Start-up to armed, either supply first | 1000 ns or less | 489 ns | ss_cold, -20 C |
-| Model against transistors, detection delay | 10% or less | not built | |
-| Jitter, model estimate from .noise | stretch 20 ps | not built | |
+| figure | limit | result | worst point | source |
+|---|---|---|---|---|
+| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.34 ns | ss_cold, 27 C | extracted leaves |
+| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.43 ns | ss_cold, 85 C | extracted leaves |
+| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.21 ns | ss_cold, 85 C | extracted leaves |
+| Dead time at V_DT = 1.08 V | 10 ns or less | 7.95 ns | ss_cold, 85 C | extracted leaves |
+| Dead time at V_DT = 0 V | 100 ns or more | 137 ns (up to 580 ns) | ff_hot, 85 C | extracted leaves |
+| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.06% | tt | extracted leaves |
+| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 34.2 uA | tt | extracted leaves |
+| Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted leaves |
+| Scripted sequence cases | 0 errors | 0 | every point | extracted leaves |
+| Start-up to armed, either supply first | 1000 ns or less | 569 ns | ss_cold, -20 C | extracted leaves |
+| Model against transistors, detection delay | 10% or less | not built | | |
+| Jitter, model estimate from .noise | stretch 20 ps | not built | | |
 
-The project's own rows hold the design review's cases:
+The project's own rows hold the design review's cases and the blocks' budgets:
 
-| figure | limit | result | worst point |
-|---|---|---|---|
-| VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point |
-| VDDH current while VDD is absent | 10 uA or less | 0.026 uA | ff_hot, -20 C |
-| Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C |
-| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.65 ns | ss, 85 C |
-| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.10 ns | ss, 85 C |
-| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.42 ns | ss, 85 C |
-| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.77, 1.82, 4.71 ns | ff, 85 C |
-| Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C |
+| figure | limit | result | worst point | source |
+|---|---|---|---|---|
+| Photon in the reset before the trip, to its OUT edge | 3 ns or less | 1.70 ns | ss_cold, 85 C | extracted leaves |
+| Avalanche charge of that photon | 6 pC or less | 4.25 pC | ss_cold, -20 C | extracted leaves |
+| The same at VDD 1.08 V, VDDH 3.63 V | 3 ns, 6 pC | 1.48 ns, 4.67 pC | ss, 85 C and -20 C | extracted leaves |
+| The same at VDD 1.32 V, VDDH 2.97 V | 3 ns, 6 pC | 1.02 ns, 3.18 pC | ff, 85 C | extracted leaves |
+| VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point | extracted leaves |
+| VDDH current while VDD is absent | 10 uA or less | 0.026 uA | ff_hot, -20 C | extracted leaves |
+| Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C | extracted leaves |
+| Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted leaves |
+| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.65 ns | ss, 85 C | extracted leaves |
+| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.17 ns | ss, 85 C | extracted leaves |
+| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 7.91 ns | ss, 85 C | extracted leaves |
+| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.77, 1.84, 4.37 ns | ff, 85 C | extracted leaves |
+| Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted leaves |
+| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.45, 3.23, 8.03 ns | ss_cold, 85 C | extracted leaves |
+| det: anode step 50% to DET 50% | 0.5 ns or less | 0.33 ns | ss_cold, 27 C | extracted det, schematic seq as its load |
+| switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.13 | ff_hot, 85 C | extracted |
+| timer: START to TEND at V_DT = 1.08 V | 5 ns or less | 4.28 ns | ss_cold, 85 C (also run at ss with bcs passives) | extracted |
+| lshift: A to the quench gate's fall | 0.8 ns or less | 0.70 ns | ss_cold, 85 C | schematic |
+| seq: outputs of a driven state sequence | 0 errors | 0 | every point | schematic |
 
 The stretch quench of 1.5 ns is met at the three corners but not at the VDD 1.08 V, VDDH 3.63 V
-crossing (1.65 ns).
+crossing (1.65 ns). Two figures are printed with no row. The re-arm lag, from the anode at 125 mV to
+R_H below 0.5 V, is 1.06 ns at worst (`event`, ss_cold, 85 C), and a photon at the restored anode
+plus 0.2 ns is counted within 0.79 ns (`sequence`, ss_cold, -20 C). The block testbenches were also
+run once at the crossings that the specification's ranges allow, outside CI: every block met its
+figures there (`doc/crossings.md`, `make crossings`).
 
-CI time on 8 cores: 1011 s (17 minutes), `.ci/run` in a fresh clone with an empty HOME, of which `signoff run` took 1007 s.
+`signoff run` on the four configurations in `signoff/` took 1221 s (20 minutes) on 8 cores, of
+which `signoff/aqc.toml` took about 19 minutes.
+
+Each testbench's run time, summed over its runs in one `signoff run signoff/aqc.toml`
+(`python3 tools/bench_times.py build/signoff/aqc/spec`):
+
+| testbench | runs | summed run time (s) | share |
+|---|---|---|---|
+| sequence | 13 | 2935 | 32% |
+| startup | 9 | 1879 | 21% |
+| event | 43 | 1293 | 14% |
+| matching | 50 | 1266 | 14% |
+| gate_hold | 9 | 544 | 6% |
+| hold_long | 9 | 486 | 5% |
+| train | 1 | 373 | 4% |
+| seq | 9 | 157 | 2% |
+| power | 1 | 156 | 2% |
+| lshift | 9 | 63 | 1% |
+| all | 153 | 9151 | 100% |
 
 ## Quick start
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the sign-off
-command of this workplace. `signoff` judges every row; its last line alone says what is signed off,
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, a Python with the `klayout`
+module in `$PYTHON_EXE` (the layout script loads the kit's PCells through it and installs gdstk from
+PyPI into `build/pylib`), and `signoff`, the sign-off command of this workplace. `signoff` judges every row; its last line alone says what is signed off,
 and only `SIGNOFF PASS` is. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Run the main job, one photon through the pixel at the typical corner:
+Run the main job, one photon through the pixel at the typical corner (it draws the core first):
 
     make event
 
-Run the project's tests and the whole sign-off, as CI does:
+Run the project's tests and the whole sign-off of every configuration in `signoff/`, as CI does:
 
     make check
 
@@ -111,45 +149,68 @@ and starts the timer. The quench PMOS then takes the anode to VDDH, 0.47 V below
 When the timer ends (TEND), H is cleared and Q falls. The reset command R rises only once the quench
 shifter reports its PMOS gate at VDDH (QOFF), and the quench drive likewise waits for the reset
 shifter's OFF (ROFF), so the switches never conduct together. R pulls the anode to ground. When DET
-falls, the re-arm flag F is set, which lets a new detection set H at once, and R ends a short tail
-later. If DET never falls (an avalanche before the anode passes the trip), R ends at a time-out and
-the still-high DET sets H, so that avalanche is counted at the end of R.
+falls, the re-arm flag F is set and R ends at once. DET falls 0.1 ns to 0.2 ns after the anode
+passes 125 mV and the shifter takes another 0.4 ns to 0.7 ns, so the reset switch opens with the
+anode within a few tens of millivolts of ground. From then on a new detection sets H at once.
+
+An avalanche that starts in the reset before the anode has passed the trip is held by the reset
+NMOS near 1.5 V, and DET stays high. A replica of the reset path in the switch block (a twentieth of
+the reset NMOS on the same gate, discharging a MIM from VDDH) raises RLATE 1.4 to 1.7 times later
+than a normal reset's DET fall, at any corner and supply, because it tracks both VDDH and the gate
+drive. RLATE ends R and enables the set, so that avalanche is counted and quenched within about
+1.7 ns. RLATE falls whenever R_H falls, so its delay starts again with every reset pulse. The
+sequencer's slow time-out t_R remains only as the last resort.
 
 GATE high holds Q high and H cleared: the anode sits at VDDH and nothing is counted. Releasing GATE
 runs a reset.
+
+| signal | function |
+|---|---|
+| H | hold latch, set by DET and not GATE and not TEND and (not Qd, or F, or RLATE), cleared by TEND or GATE (clear wins) |
+| Q | H or GATE, passed to the quench shifter only while ROFF is high |
+| Qd | H or GATE with a fast rise and a slow fall (t_R) |
+| F | re-arm flag, set by DET low while H and GATE are low and ROFF or Qd is low, cleared by H or GATE |
+| R | Qd and QOFF and not (H or GATE) and not F and not RLATE |
+| START, OUT | H |
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | the blocks det, seq, lshift, switch and timer, and `aqc_pixel.sp`, which joins them with estimated wire loads |
-| `benches/` | the ngspice testbenches, the SPAD bench model, the bench fixture and `measure.py`, which reads each testbench's waveforms and prints its figures |
+| `layout/` | the core's layout script (`make layout`, GDS into `build/gds/`) and its pictures (`make layout-png`) |
+| `benches/` | the pixel testbenches, the SPAD bench model, the bench fixture and `measure.py`, which reads each testbench's waveforms and prints its figures |
+| `benches/blocks/` | one short testbench a block |
+| `signoff/` | the locked limits, the pixel's configuration with the project's own rows, one analog configuration for each drawn block, and `pending` |
+| `crossings/` | the configuration of the crossings run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
 | `tables/` | gm/ID, current density, intrinsic gain and Vth against L, and inverter delays, with their generator (`make tables`) |
-| `tools/photon_train.py` | the seeded photon train of the `train` testbench (`make train-photons`) |
-| `signoff/` | the locked limits, the configuration with the project's own rows, and `pending` |
-| `doc/` | the design review table and the design failures met |
-| `tests/` | tests of the measurements and of the photon train generator |
+| `tools/` | the seeded photon train of `train` (`make train-photons`), the crossings record's writer and the run-time summary |
+| `doc/` | the design review table, the design failures met, the crossings record and the layout pictures |
+| `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
 
 ## Testbenches
 
 | testbench | what it runs | figures |
 |---|---|---|
-| `event` | one photon at V_DT = 1.08 V | detection delay, quench, reset, dead time, shoot-through charge |
+| `event` | one photon at V_DT = 1.08 V | detection delay, quench, reset, dead time, shoot-through charge, re-arm lag |
 | `hold_long` | one photon at V_DT = 0 V | dead time |
 | `matching` | one photon at the V_DT that gives 50 ns at tt, 50 mismatch samples | dead time |
 | `power` | a photon every 100 ns at the V_DT that gives 20 ns at tt | mean current from VDD and VDDH over ten events |
 | `train` | a seeded Poisson train at 25 Mcount/s for 2 us, gated off from 1.2 us to 1.4 us | errors |
-| `sequence` | gate release, photons in hold, in reset before and after DET falls, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset, a GATE pulse shorter than the reset, a 1 us GATE hold | errors, highest SENSE level |
+| `sequence` | gate release, photons in hold, in reset early, midway and late before the trip and just after it, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset with a photon gated off, a GATE pulse shorter than the reset, a 0.8 ns GATE pulse 0.3 ns after R_H rises | errors, latency and avalanche charge of photons in the reset before the trip, latency of the re-armed photon |
+| `gate_hold` | a photon before, in and after a 1 us GATE hold | errors, highest SENSE level |
 | `startup` | VDDH first with both shifters forced on and forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
+| `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`) | the block's own delays, levels and errors |
 
-Each testbench writes its waveforms, and `benches/measure.py` prints the figures. A count error is
-a photon that met an armed pixel (anode below 125 mV, or F set) with no OUT edge within 1.5 ns, an
-avalanche in reset before the trip with no OUT edge within 1.5 ns of the end of R, or an OUT edge
-that no such photon explains.
+Each pixel testbench writes its waveforms, and `benches/measure.py` prints the figures. A count error
+is a photon that met an armed pixel (anode below 125 mV, or F set) with no OUT edge within 1.5 ns, an
+avalanche in the reset before the trip with no OUT edge from the photon to 1.5 ns after the end of R,
+or an OUT edge that no such photon explains. A photon that arrives while an avalanche is already under
+way belongs to that avalanche and needs no count of its own.
 
 ## Status
 
 `signoff/pending` lists every row not met and every part not built, and CI prints it. Not built
 yet: the Python model with its `.noise` jitter estimate, the mask-bit logic and its flow, the
-layout of the blocks and of the whole pixel, the planted faults, the crossings run and the
-datasheet.
+layout of seq, lshift and the top cell, the circuit fault that moves a figure of the model, the
+fault in the logic, and the datasheet.

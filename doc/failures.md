@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while the blocks were designed and joined, with its cause and its fix.
-Figures come from block testbenches on the schematic unless a row name says otherwise.
+Each entry is a failure met while the blocks were designed, joined and drawn, with its cause and its
+fix. Figures come from block testbenches or the pixel testbench named, and they are schematic unless
+an entry says extracted.
 
 ## det
 
@@ -48,6 +49,15 @@ low.
 five-device minimum-current stack took tens of nanoseconds to recover. The minimum current now comes
 from one long sg13_hv device, and the sink node is cleared while START is low (under 1%).
 
+**The short end's TEND came 4 ns after the ramp reached the trigger's threshold (5.7 ns in all at ss
+85 C, extracted).** The Schmitt trigger's 0.3/1 um PMOS pair barely conducts at the trip, and the
+falling ramp first pulls the trip node 0.2 V below ground. Extraction added about 1.2 ns, and the
+pixel's dead time at V_DT = 1.08 V reached 9.4 ns against its 10 ns row (block testbench, ss_cold
+85 C). The pair is now 1/1 um (4.4 ns at ss 85 C). That raises the trip, which shortened the longest
+hold at ff -20 C to 115 ns, so the minimum-current device went from L = 10 um to 12 um (141 ns). The
+crossings run had also found the short end at 5.32 ns with ss transistors and bcs passives at 85 C;
+it is now 3.93 ns there, and that corner is kept in `signoff/timer.toml`.
+
 ## lshift
 
 **With VDD at 1.08 V and VDDH at 3.63 V a plain cross-coupled shifter flipped late.** Its pull-downs
@@ -72,13 +82,76 @@ block bench into 60 fF. The pixel's quench, reset and dead-time rows pass with t
 
 ## seq
 
-**F is set only 0.05 ns to 0.25 ns after the anode has fallen to 125 mV.** DET falls late in reset at
-the slow corners, and the F path adds two gates. A photon in that window meets an anode below 125 mV
-with F still low; the sequence case of a photon at the dead time plus 0.2 ns passes at every corner,
-but with little margin. No fix yet: a faster DET fall, or F taken from the reset switch's own sense,
-would widen it.
+**An avalanche in the reset before the trip was counted 12 ns late, with 26 pC through the diode
+(sequence, ss_cold 85 C).** The reset NMOS held it at 2.1 mA with the anode near 1.45 V, DET stayed
+high, and R ended only at the t_R time-out. A replica of the reset path in the switch now raises
+RLATE, which ends R and enables the set: 1.7 ns and 4.6 pC at worst over every corner and both
+supply crossings.
+
+**The first replica detector fired at 1.5 to 2.1 times the normal fall, and the charge reached
+5.8 pC at ss with VDDH 3.63 V, -20 C.** It was an hv PMOS from VDD, which turns on only below
+VDD - Vtp, deep in the slow tail of the replica's fall, and is weak at 1.08 V. A VDDH inverter now
+trips near 1.2 V and drives the level-down with a full swing (1.39 to 1.66 times the normal fall).
+
+**A 0.8 ns GATE pulse early in the reset gave an extra count at ff_hot -20 C and 27 C**, on the
+design as landed too. The anode was restored under GATE, so F was set as GATE fell, and the Q gated
+by ROFF left a runt quench pulse that lifted the anode to 0.9 V. The F set now also needs ROFF low or
+Qd low.
+
+**The reset gate stayed on 1.76 ns after the anode was restored (ss_cold 85 C).** F came 0.15 ns
+after the anode's 125 mV point, and the reset tail and the shifter added the rest. The tail is gone
+and R falls from the F set itself (1.07 ns). The anode is within 45 mV of ground when R_H passes
+0.5 V at every point.
+
+## Layout
+
+**Only the first PCell of a block reached the GDS.** KLayout writes only the PCell variants that are
+placed in a cell. Each variant is now placed in a holder cell before the file is written and read
+back with gdstk.
+
+**pSD.b between neighbouring PMOS.** Each PCell draws its own pSD, which left gaps of 0.03 um to
+0.13 um. One pSD rectangle now covers each PMOS row.
+
+**M1.d on isolated strips.** The shared strip of abutted series devices (the Schmitt pull-up node,
+the NAND series node) and via pads on 0.3 um strips were under 0.09 um2. The strips are wider and
+the via pads taller.
+
+**M1.b notches.** A via pad and a gate pad joined by a 0.16 um link left a 0.165 um notch. Tracks
+now keep 0.18 um from pad edges, and gate vias land on the gate pad itself.
+
+**NW.e1 at the VDDH wells.** Inside ThickGateOx the n-well must enclose an n+ tie by 0.62 um, not
+the 0.24 um of the thin-oxide rule. The VDDH wells are larger.
+
+**TM1.b at the replica MIM.** The cmim PCell insets its TopMetal1 by 0.48 um at 6 um by 6 um but
+overhangs by 0.04 um at 10 um by 10 um. The bridge to the plate now overlaps the plate.
+
+**The via_stack PCell raised a TypeError** when its row and column counts were strings. They are
+passed as integers.
+
+**V1.b on the ANODE via column.** A 0.40 um pitch left 0.21 um between vias. The pitch is 0.45 um.
+
+**The timer's enable and reset devices were drawn with two fingers.** LVS passed, because it merges
+fingers, but the schematic has one finger each and the junction areas differ. They are single
+fingers again, and the lower logic row is 3.5 um taller.
 
 ## Testbenches
+
+**The start-up testbench stopped with 'timestep too small' at tt and ff_hot -20 C once the reset
+replica was added**, at the VDDH-first pixel's timer end. Adding a dangling 1 Gohm resistor at an
+unrelated node also let it run, so the trap integrator's step control, not the circuit, was at
+fault. trtol=1 (7 by default) ran all nine points.
+
+**The detector's block testbench read 5% faster or slower than the pixel.** DET was first loaded by
+a single inverter, not by the stacked gates of the sequencer, and the avalanche came 2.5 ns after
+arming, while Qd was still high. DET is now loaded by the sequencer itself, and the avalanche comes
+30 ns after arming (0.330 ns against the pixel's 0.338 ns at ss_cold 85 C).
+
+**The timer's ramp time, measured to the Schmitt output, was mostly the trigger's own delay.** The
+ramp now ends where it crosses the trigger's threshold, taken from the slow V_DT = 0 V ramp.
+
+**The sequence testbench wrote a constant zero for the avalanche current.** A `save` of a device
+current is dropped when `alterparam` and `reset` rebuild the circuit, so it is given again before
+the second transient.
 
 **Every mismatch draw was identical.** An `.option seed=N` placed after the corner libraries has no
 effect, because the first seed option read wins. The seed is now set ahead of the model libraries;
