@@ -85,7 +85,7 @@ run once at the crossings that the specification's ranges allow, outside CI: eve
 figures there (`doc/crossings.md`, `make crossings`).
 
 `signoff run` on the four configurations in `signoff/` took 1221 s (20 minutes) on 8 cores, of
-which `signoff/aqc.toml` took about 19 minutes.
+which `signoff/aqc.toml` took about 19 minutes. `.ci/run` in a fresh clone with an empty HOME took 1473 s (25 minutes); CI aims at 30.
 
 Each testbench's run time, summed over its runs in one `signoff run signoff/aqc.toml`
 (`python3 tools/bench_times.py build/signoff/aqc/spec`):
