@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIG := signoff/aqc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff event tables train-photons crossings layout layout-png clean
+.PHONY: all check test signoff event tables train-photons crossings count-rate model-record datasheet flow logic layout layout-png clean
 
 all: check
 
@@ -16,11 +16,16 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration in signoff/, each run whole
-signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+# The configurations run side by side, each printing its output when it ends, because the drawn
+# blocks' short runs would otherwise wait for the pixel's.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff: layout logic
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 # main job: one photon at the typical corner
 event: layout
@@ -39,6 +44,37 @@ crossings: layout
 	$$command 2>&1 | tee build/crossings.log; \
 	$(PYTHON) tools/crossings_record.py --command "$$command" --log build/crossings.log --run build/crossings \
 		--output doc/crossings.md
+
+# the datasheet's curves from the committed records and one event run at tt; matplotlib from PyPI
+datasheet: layout
+	$(PYTHON) -m pip install --quiet --target build/pyplot matplotlib==3.11.2
+	signoff sim signoff/aqc.toml event --corner tt --at temp=27 --samples 0 --out build/datasheet
+	PYTHONPATH=build/pyplot $(PYTHON) tools/datasheet.py --event build/datasheet/spec/event/tt_temp_27.0/waves.txt
+
+# the model at every corner and temperature, and the pixel's dead time against V_DT, outside CI;
+# writes doc/data/model_corners.csv and doc/data/model_dead_time.csv
+model-record: layout
+	$(PYTHON) model/record.py
+
+# count rate against photon rate on the transistor pixel, outside CI; writes doc/data/count_rate.csv
+count-rate: layout
+	$(PYTHON) tools/rate_curve.py
+
+# the mask logic in kit standard cells, for the transistor mask testbench
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+logic: build/logic/pixel_ctrl.sp
+
+build/logic/pixel_ctrl.sp: rtl/pixel_ctrl.sv rtl/synth.ys tools/kit_netlist.py
+	mkdir -p build/logic
+	ln -sf $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/logic/stdcell_typ.lib
+	yosys -q -l build/logic/synth.log rtl/synth.ys
+	$(PYTHON) tools/kit_netlist.py build/logic/pixel_ctrl.json $@ --top pixel_ctrl \
+		--ports "sclk rst_n sdi update gate sdo mask gate_seq" --kit $(STDCELL)/spice/sg13g2_stdcell.spice
+
+# the mask control through the kit's stock OpenROAD flow: slack at each corner and violations
+flow:
+	$(PYTHON) flow/flow.py
 
 # the core's layout from the kit's PCells; gdstk comes from PyPI into build/pylib
 LAYOUT_PNG := $(foreach cell,det timer switch,build/gds/$(cell).gds doc/layout_$(cell).png)

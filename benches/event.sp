@@ -8,7 +8,7 @@
 VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
 
-.tran 20p 70n uic
+.tran 20p 70n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

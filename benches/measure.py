@@ -363,6 +363,106 @@ def startup(waves):
     return {"armed_ns": max(armed) * 1e9, "vddh_absent_ua": max(absent) * 1e6}
 
 
+def startup_gated(waves):
+    """OUT edges while the supplies ramp under a held GATE, and the time to arm after its release."""
+    edges, armed = 0, []
+    for name in ("high", "low"):
+        vdd = waves[f"v({name}_vdd)"][-1]
+        vddh = waves[f"v({name}_vddh_src)"][-1]
+        edges += len(crossings(waves.time, waves[f"v({name}_out)"], vdd / 2, True))
+        release = first_crossing(waves, f"v({name}_gate)", vdd / 2, False, what=f"{name} GATE release")
+        armed.append(armed_time(waves, f"x{name}", release, vdd, vddh))
+    return {"out_edges": edges, "armed_ns": max(armed) * 1e9}
+
+
+def chain_states(waves, vdd):
+    """Chain and mask bits that the mask logic should hold, from the levels at its SCLK, SDI, UPDATE
+    and RST_N pins: (time, chain, mask, cause) from the first time reset is seen low."""
+    level = vdd / 2
+    reset = waves["v(rst_n)"]
+    events = [(when, "reset") for when in crossings(waves.time, reset, level, False)]
+    events += [(when, "clock") for when in crossings(waves.time, waves["v(sclk)"], level, True)]
+    states = [(waves.time[0], 0, 0, "reset")] if reset[0] < level else []
+    for when, cause in sorted(events):
+        if cause == "reset":
+            states.append((when, 0, 0, "reset"))
+        elif states and waves.at("v(rst_n)", when) > level:
+            _, chain, mask, _ = states[-1]
+            if waves.at("v(update)", when) > level:
+                states.append((when, chain, chain, "update"))
+            else:
+                states.append((when, int(waves.at("v(sdi)", when) > level), mask, "shift"))
+    if not states:
+        raise WaveError("the mask logic is never reset")
+    return states
+
+
+def state_at(states, when):
+    earlier = [state for state in states if state[0] <= when]
+    if not earlier:
+        raise WaveError(f"the mask logic's state at {when * 1e9:.3f} ns is unknown")
+    return earlier[-1]
+
+
+def mask(waves):
+    """Photons on the pixel while its mask is set and cleared through the synthesised chain logic.
+
+    A photon on an unmasked pixel must find it armed and be counted within 1.5 ns. A photon on a masked
+    pixel must find it held quenched and go uncounted. The logic's mask output must agree with the
+    chain's script at each photon, and every count needs a photon.
+    """
+    vdd = waves.level("v(vdd_src)")
+    vddh = waves.level("v(vddh_src)")
+    states = chain_states(waves, vdd)
+    photons = crossings(waves.time, waves["v(photon)"], PHOTON_LEVEL, True)
+    unused = crossings(waves.time, waves["v(out)"], vdd / 2, True)
+
+    # each photon against the script's mask
+    missed = unheld = mismatches = masked_photons = shifted_photons = 0
+    for photon in photons:
+        _, chain, masked, _ = state_at(states, photon)
+        if (waves.at("v(mask)", photon) > vdd / 2) != bool(masked):
+            mismatches += 1
+        if masked:
+            masked_photons += 1
+            unheld += waves.at("v(anode)", photon) < QUENCHED_SHARE * vddh
+            continue
+        shifted_photons += chain
+        armed = waves.at("v(anode)", photon) < RESTORED_V or waves.at("v(xdut.xseq.f)", photon) > vdd / 2
+        match = next((when for when in unused if photon <= when <= photon + COUNT_WINDOW_S), None)
+        if not armed or match is None:
+            missed += 1
+        else:
+            unused.remove(match)
+
+    # each update that moves the mask: delay to the pixel's gate, time to re-arm, and those in a hold
+    gate_delays, rearm_times, hold_updates = [], [], 0
+    for (when, _, masked, cause), previous in zip(states[1:], states):
+        if cause != "update" or masked == previous[2]:
+            continue
+        gate_delays.append(first_crossing(waves, "v(gate)", vdd / 2, bool(masked), when, "GATE") - when)
+        if masked:
+            hold_updates += waves.at("v(out)", when) > vdd / 2
+        else:
+            rearm_times.append(first_crossing(waves, "v(anode)", RESTORED_V, False, when, "re-armed anode") - when)
+    if not (masked_photons and shifted_photons and hold_updates and rearm_times):
+        raise WaveError(f"the script lacks a case: {masked_photons} masked photons, {shifted_photons} photons "
+                        f"with a 1 shifted in, {hold_updates} masks set in a hold, {len(rearm_times)} cleared")
+
+    return {
+        "errors": missed + unheld + mismatches + len(unused),
+        "missed": missed,
+        "unexplained": len(unused),
+        "unheld": unheld,
+        "mask_mismatches": mismatches,
+        "photons": len(photons),
+        "masked_photons": masked_photons,
+        "hold_updates": hold_updates,
+        "gate_delay_ns": max(gate_delays) * 1e9,
+        "rearm_ns": max(rearm_times) * 1e9,
+    }
+
+
 BENCHES = {
     "event": event,
     "hold_long": dead_time,
@@ -372,6 +472,8 @@ BENCHES = {
     "sequence": sequence,
     "gate_hold": gate_hold,
     "startup": startup,
+    "startup_gated": startup_gated,
+    "mask": mask,
 }
 
 

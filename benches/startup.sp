@@ -70,7 +70,7 @@ CLATE_LOAD late_out_buffered 0 10f
 * reset replica added, tt and ff_hot -20 C stopped the same way at the VDDH-first pixel's timer end;
 * trtol=1 (7 by default) holds the step to a tighter truncation error there.
 .option method=trap vntol=1e-5 abstol=1e-11 trtol=1
-.tran 20p 1500n 0 0.5n
+.tran 20p 1200n 0 0.5n
 .control
 set wr_singlescale
 set wr_vecnames

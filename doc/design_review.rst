@@ -6,7 +6,7 @@ plan (cases 1 to 6). The first landing, every block at transistor level on the s
 from its netlists, testbenches and waveforms at ss_cold 85 C, with a Poisson photon train at
 80 Mphoton/s that the testbenches do not contain (cases 7 to 11), and the changed plan was reviewed
 once more by a reviewer who had no part in it (cases 12 to 16). Cases 17 to 19 were found by reading
-the plan against the specification. Each case that held is listed below with its fix and the
+the plan against the specification, and case 20 by ramping the supplies slowly with GATE low. Each case that held is listed below with its fix and the
 testbench or run that covers it. Rows and figures named in the last column are in
 ``signoff/aqc.toml`` (the project's rows) or in the locked limits. Where a case is not covered yet,
 its entry in ``signoff/pending`` says so.
@@ -72,7 +72,7 @@ its entry in ``signoff/pending`` says so.
    * - 6
      - CI time: whole-pixel transients with a 1 ps step cap take hours on 8 cores.
      - moderate
-     - Each transient caps its step at what its edges need (20 ps in ``event`` to 0.5 ns in
+     - Each transient caps its step at what its edges need (0.1 ns in ``event`` to 0.5 ns in
        ``startup``), with finer steps left to the simulator's error control.
      - CI time, recorded in the README
    * - 7
@@ -106,12 +106,13 @@ its entry in ``signoff/pending`` says so.
      - moderate
      - No row. The model gives V_DT for a wanted dead time at each corner and temperature, and
        the datasheet plots dead time against V_DT at every corner.
-     - Model tests and datasheet curves, not built yet (``model`` and ``datasheet`` in
-       ``signoff/pending``)
+     - ``tests/test_model.py`` (V_DT for a wanted dead time); ``make model-record`` writes the
+       model's V_DT for 20, 50 and 100 ns at every corner and temperature and its dead time
+       against the transistors' at seven V_DT (``doc/data/``); the datasheet's dead-time curves
    * - 10
      - The quench starts 1.1 ns after DET at ss_cold 85 C, after the avalanche has stopped by
        itself, so the stretch quench of 1.5 ns is missed at VDD 1.08 V with VDDH 3.63 V
-       (1.65 ns).
+       (1.66 ns).
      - minor
      - Margin, not a fault. A faster quench shifter is the lever if the stretch row is wanted.
      - ``event``: quench_fast (stretch) and the crossing row quench_vdd_low_vddh_high
@@ -156,8 +157,10 @@ its entry in ``signoff/pending`` says so.
        reset and bits passing through the chain reach the gate input while shifting.
      - moderate
      - A reset clears the chain and the latch, and the latch loads only on an update strobe.
-     - logic_reset, logic_bench and the mask testbench, not built yet (``logic`` in
-       ``signoff/pending``)
+     - logic_reset and logic_bench (``logic``, Icarus, with a power-up from unknown flops);
+       the fault ``logic_mask_while_shifting``; the ``mask`` testbench (row mask_function at
+       every corner), which shifts a 1 through the chain without update and counts the photon
+       after it
    * - 16
      - CI would pass 30 minutes once faults, a 30-sample mismatch run and extracted netlists are
        added, because ``sequence`` took 48% of the summed run time.
@@ -192,3 +195,11 @@ its entry in ``signoff/pending`` says so.
        subthreshold current.
      - ``sequence`` holds GATE high for 1 us and prints the highest SENSE level (row
        sense_level, 1.32 V)
+   * - 20
+     - With GATE low while the supplies ramp, OUT rises as VDD passes its middle with no photon
+       (one edge a pixel with VDD ramped over 1 us at tt, either supply first), which a counter
+       takes as a count.
+     - moderate
+     - The power sequence holds GATE high until both supplies are up; the datasheet says so.
+     - ``startup_gated``: both orders, VDD over 1 us, GATE held high and then released, at each
+       corner (row startup_gated, no OUT edge)

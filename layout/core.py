@@ -429,6 +429,10 @@ def timer():
         block.via1(x, tracks[2])
     block.hwire("metal2", trip_x, schmitt_trip, tracks[2], 0.29)
 
+    # label the nets that the timer testbench probes, so that they keep their names under a layout fault
+    block.label("ramp", *ramp)
+    block.label("trip", schmitt_trip, tracks[2], "metal2")
+
     # join the pulldown node above the NMOS
     pulldown = (feedback.strip_x(1), schmitt_n[0].strip_x(1))
     for x in pulldown:

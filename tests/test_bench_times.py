@@ -34,6 +34,22 @@ class BenchTimes(unittest.TestCase):
         self.assertEqual(times["event"], (102, 2))
         self.assertEqual(times["startup"], (150, 1))
 
+    def test_command_run_is_timed(self):
+        folder = os.path.join(self.spec, "flow", "tt")
+        os.makedirs(folder)
+        for name, when in (("command.log.cmd", 3000), ("command.log", 3130)):
+            path = os.path.join(folder, name)
+            open(path, "w").close()
+            os.utime(path, (when, when))
+        self.assertEqual(bench_times.bench_times(self.spec)["flow"], (130, 1))
+
+    def test_command_run_without_log_fails(self):
+        folder = os.path.join(self.spec, "flow", "tt")
+        os.makedirs(folder)
+        open(os.path.join(folder, "command.log.cmd"), "w").close()
+        with self.assertRaises(bench_times.TimeError):
+            bench_times.bench_times(self.spec)
+
     def test_run_without_log_fails(self):
         make_run(os.path.join(self.spec, "event", "tt"), 1000, None)
         with self.assertRaises(bench_times.TimeError):

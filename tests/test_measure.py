@@ -348,6 +348,57 @@ class Startup(Folder):
             measure.startup(self.waves(1000, signals, 0.5))
 
 
+class StartupGated(Folder):
+    def signals(self, high_out, low_out, high_armed=1230, low_armed=1210):
+        signals = {"v(high_vdd)": pwl([(0, 0), (100, 0), (1100, 1.2)]),
+                   "v(high_vddh_src)": pwl([(0, 0), (100, 3.3)]),
+                   "v(high_gate)": pwl([(0, 0), (100, 0), (1100, 1.2), (1200, 1.2), (1200.1, 0)]),
+                   "v(low_vdd)": pwl([(0, 0), (1000, 1.2)]),
+                   "v(low_vddh_src)": pwl([(0, 0), (1000, 0), (1100, 3.3)]),
+                   "v(low_gate)": pwl([(0, 0), (1000, 1.2), (1200, 1.2), (1200.1, 0)]),
+                   "v(high_out)": pwl(high_out), "v(low_out)": pwl(low_out)}
+        for name, armed in (("high", high_armed), ("low", low_armed)):
+            signals[f"v({name}_anode)"] = pwl([(0, 3.3), (armed - 1, 3.3), (armed, 0)])
+            signals[f"v(x{name}.xseq.f)"] = pwl([(0, 0), (armed - 1, 0), (armed, 1.2)])
+            signals[f"v(x{name}.r)"] = constant(0)
+            signals[f"v(x{name}.qn_h)"] = pwl([(0, 0), (armed, 0), (armed + 0.1, 3.3)])
+        return signals
+
+    def test_held_gate_with_runts_has_no_edge(self):
+        runt = [(0, 0), (300, 0.2), (420, 0.23), (430, 0)]
+        figures = measure.startup_gated(self.waves(1300, self.signals(runt, runt), 0.5))
+        self.assertEqual(figures["out_edges"], 0)
+        self.assertAlmostEqual(figures["armed_ns"], 1230 + 0.1 - 1200.05, delta=0.6)
+
+    def test_edges_counted_in_both_pixels(self):
+        pulse = [(0, 0), (500, 0), (501, 1.2), (510, 1.2), (511, 0), (700, 0), (701, 1.2), (702, 0)]
+        stuck = [(0, 0), (680, 0.6), (700, 0.9), (1070, 1.2), (1071, 0)]
+        figures = measure.startup_gated(self.waves(1300, self.signals(pulse, stuck), 0.5))
+        self.assertEqual(figures["out_edges"], 3)
+
+    def test_falling_edge_is_not_counted(self):
+        falling = [(0, 1.2), (500, 1.2), (501, 0)]
+        figures = measure.startup_gated(self.waves(1300, self.signals(falling, [(0, 0)]), 0.5))
+        self.assertEqual(figures["out_edges"], 0)
+
+    def test_slowest_pixel_in_both_orders(self):
+        for high, low in ((1260, 1210), (1210, 1260)):
+            figures = measure.startup_gated(self.waves(1300, self.signals([(0, 0)], [(0, 0)], high, low), 0.5))
+            self.assertAlmostEqual(figures["armed_ns"], 1260 + 0.1 - 1200.05, delta=0.6)
+
+    def test_missing_out_fails(self):
+        signals = self.signals([(0, 0)], [(0, 0)])
+        del signals["v(low_out)"]
+        with self.assertRaises(measure.WaveError):
+            measure.startup_gated(self.waves(1300, signals, 0.5))
+
+    def test_never_armed_fails(self):
+        signals = self.signals([(0, 0)], [(0, 0)])
+        signals["v(high_anode)"] = constant(3.3)
+        with self.assertRaises(measure.WaveError):
+            measure.startup_gated(self.waves(1300, signals, 0.5))
+
+
 class GateHold(Folder):
     def test_sense_peak_in_both_orders(self):
         base = count_signals([], [], anode=[(0, 0)], flag=[(0, 1.2)], reset=[(0, 0)])
@@ -376,6 +427,122 @@ class Main(Folder):
 
     def test_unknown_bench_fails(self):
         self.assertEqual(self.run_main("nobench")[0], 2)
+
+
+def mask_signals(photons=(25, 45, 90), counts=(25.5, 90.5), clock=((20, 1, 0), (30, 0, 1), (60, 0, 0), (70, 0, 1)),
+                 inverted_clock=False, gate_edges=(30.3, 70.4)):
+    """Chain script of (SCLK edge, SDI, UPDATE) in ns: a 1 shifted in and loaded at 30 ns, cleared at 70 ns."""
+    def levels(points):
+        return pwl([(0, 0)] + points)
+
+    sclk, sdi, update = [], [], []
+    for edge, data, load in clock:
+        sclk += [(edge, 0), (edge + 0.1, 1.2), (edge + 2, 1.2), (edge + 2.1, 0)]
+        if data:
+            sdi += [(edge - 2, 0), (edge - 1.9, 1.2), (edge + 1, 1.2), (edge + 1.1, 0)]
+        if load:
+            update += [(edge - 2, 0), (edge - 1.9, 1.2), (edge + 1, 1.2), (edge + 1.1, 0)]
+    clock_signal = levels(sclk)
+    return {
+        "v(vdd_src)": constant(1.2),
+        "v(vddh_src)": constant(3.3),
+        "v(rst_n)": pwl([(0, 0), (5, 0), (5.1, 1.2)]),
+        "v(sclk)": (lambda when: 1.2 - clock_signal(when)) if inverted_clock else clock_signal,
+        "v(sdi)": levels(sdi),
+        "v(update)": levels(update),
+        "v(photon)": levels([point for when in photons
+                             for point in ((when, 0), (when + 0.05, 1), (when + 0.15, 1), (when + 0.2, 0))]),
+        "v(out)": levels([point for when in counts
+                          for point in ((when, 0), (when + 0.05, 1.2), (when + 5, 1.2), (when + 5.05, 0))]),
+        "v(anode)": pwl([(0, 0), (25, 0), (25.5, 3.3), (72, 3.3), (72.5, 0), (90, 0), (90.5, 3.3)]),
+        "v(xdut.xseq.f)": pwl([(0, 1.2), (25, 1.2), (25.1, 0), (72.5, 0), (72.6, 1.2), (90, 1.2), (90.1, 0)]),
+        "v(mask)": pwl([(0, 0), (30.2, 0), (30.3, 1.2), (70.2, 1.2), (70.3, 0)]),
+        "v(gate)": pwl([(0, 0), (gate_edges[0] - 0.05, 0), (gate_edges[0] + 0.05, 1.2),
+                        (gate_edges[1] - 0.05, 1.2), (gate_edges[1] + 0.05, 0)]),
+    }
+
+
+class Mask(Folder):
+    def measure(self, signals):
+        return measure.mask(self.waves(100, signals, 0.01))
+
+    def test_known_script(self):
+        figures = self.measure(mask_signals())
+        self.assertEqual(figures["errors"], 0)
+        self.assertEqual((figures["photons"], figures["masked_photons"], figures["hold_updates"]), (3, 1, 1))
+        # SCLK crosses half VDD 0.05 ns after each edge, the GATE pin at the edge times given
+        self.assertAlmostEqual(figures["gate_delay_ns"], 70.4 - 70.05, delta=0.005)
+        self.assertAlmostEqual(figures["rearm_ns"], 72 + 0.5 * (3.3 - 0.125) / 3.3 - 70.05, delta=0.005)
+
+    def test_worst_gate_delay_in_both_orders(self):
+        for edges in ((30.3, 70.6), (30.6, 70.3)):
+            figures = self.measure(mask_signals(gate_edges=edges))
+            self.assertAlmostEqual(figures["gate_delay_ns"], 0.55, delta=0.005)
+
+    def test_count_while_masked(self):
+        figures = self.measure(mask_signals(counts=(25.5, 45.5, 90.5)))
+        self.assertEqual((figures["errors"], figures["unexplained"]), (1, 1))
+
+    def test_second_count_in_the_hold(self):
+        figures = self.measure(mask_signals(counts=(25.5, 33, 90.5)))
+        self.assertEqual((figures["errors"], figures["unexplained"]), (1, 1))
+
+    def test_unmasked_photon_missed(self):
+        figures = self.measure(mask_signals(counts=(25.5,)))
+        self.assertEqual((figures["errors"], figures["missed"]), (1, 1))
+
+    def test_masked_pixel_not_held(self):
+        signals = mask_signals()
+        signals["v(anode)"] = pwl([(0, 0), (25, 0), (25.5, 3.3), (40, 3.3), (40.5, 0), (50, 0), (50.5, 3.3),
+                                   (72, 3.3), (72.5, 0), (90, 0), (90.5, 3.3)])
+        figures = self.measure(signals)
+        self.assertEqual((figures["errors"], figures["unheld"]), (1, 1))
+
+    def test_mask_output_stuck_low(self):
+        signals = mask_signals()
+        signals["v(mask)"] = constant(0)
+        figures = self.measure(signals)
+        self.assertEqual((figures["errors"], figures["mask_mismatches"]), (1, 1))
+
+    def test_update_before_shift_fails(self):
+        # loading before the 1 is shifted in leaves the script with no masked photon
+        with self.assertRaises(measure.WaveError):
+            self.measure(mask_signals(clock=((20, 0, 1), (30, 1, 0), (60, 0, 0), (70, 0, 1))))
+
+    def test_falling_clock_edges_fail(self):
+        with self.assertRaises(measure.WaveError):
+            self.measure(mask_signals(inverted_clock=True))
+
+    def test_no_reset_fails(self):
+        signals = mask_signals()
+        signals["v(rst_n)"] = constant(1.2)
+        with self.assertRaises(measure.WaveError):
+            self.measure(signals)
+
+    def test_script_without_masked_photon_fails(self):
+        with self.assertRaises(measure.WaveError):
+            self.measure(mask_signals(photons=(25, 90)))
+
+    def test_missing_column_fails(self):
+        signals = mask_signals()
+        del signals["v(update)"]
+        with self.assertRaises(measure.WaveError):
+            self.measure(signals)
+
+    def test_main_prints_errors(self):
+        path = os.path.join(self.folder.name, "waves.txt")
+        write_waves(path, 100, mask_signals(), 0.01)
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main(["measure.py", "mask", path])
+        self.assertEqual(status, 0)
+        self.assertIn("errors = 0\n", out.getvalue())
+
+    def test_garbled_input_fails(self):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = measure.main(["measure.py", "mask", os.path.join(CASES, "waves_garbled.txt")])
+        self.assertEqual((status, out.getvalue()), (1, ""))
 
 
 if __name__ == "__main__":

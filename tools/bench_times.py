@@ -11,13 +11,16 @@ class TimeError(Exception):
 
 
 def run_seconds(folder):
-    """From the command file written at a run's start to its last log."""
-    start = os.path.join(folder, "run.log.cmd")
-    if not os.path.isfile(start):
-        raise TimeError(f"{folder} has no run.log.cmd")
-    logs = [os.path.join(folder, name) for name in ("run.log", "post.log") if os.path.isfile(os.path.join(folder, name))]
+    """From the command file written at a run's start to its last log; a deck or a command run."""
+    for start_name, log_names in (("run.log.cmd", ("run.log", "post.log")), ("command.log.cmd", ("command.log",))):
+        start = os.path.join(folder, start_name)
+        if os.path.isfile(start):
+            break
+    else:
+        raise TimeError(f"{folder} has no run.log.cmd or command.log.cmd")
+    logs = [os.path.join(folder, name) for name in log_names if os.path.isfile(os.path.join(folder, name))]
     if not logs:
-        raise TimeError(f"{folder} has no run.log")
+        raise TimeError(f"{folder} has no {log_names[0]}")
     return max(os.path.getmtime(log) for log in logs) - os.path.getmtime(start)
 
 

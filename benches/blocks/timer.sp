@@ -1,6 +1,6 @@
 * timer: START to TEND against V_DT
 
-.param vdt=0 stop=1000n
+.param vdt=0 stop=1300n
 
 * supply through its source resistance
 VVDD vdd_src 0 {vdd}
@@ -38,7 +38,7 @@ let half = vdd_level / 2
 * minimum current alone
 * This ramp is slow enough for its level at the Schmitt trigger's switching to be the trigger's own
 * threshold, which then marks the end of each ramp.
-tran 10p 1000n 0 200p
+tran 10p 1300n 0 200p
 meas tran delay_0v TRIG v(start) VAL=$&half RISE=1 TARG v(tend) VAL=$&half RISE=1 > /dev/null
 meas tran ramp_at_trip FIND v(xdut.ramp) WHEN v(xdut.trip)=$&half RISE=1 > /dev/null
 meas tran ramp_0v TRIG v(start) VAL=$&half RISE=1 TARG v(xdut.ramp) VAL=$&ramp_at_trip FALL=1 > /dev/null

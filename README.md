@@ -8,8 +8,10 @@ count rate against afterpulsing. The design follows the voltage-mode quench circ
 line sensor in *Development of an Active Single-Photon Avalanche Diode Line Sensor* (diploma thesis,
 TU Wien, 2022, section 2.4), with the anode swing cut from 9.9 V to the 3.3 V that sg13_hv MOS can
 switch. Every block is at transistor level, and the core (det, switch and timer) is drawn and
-extracted. The layout of seq, lshift and the top cell, the Python model and the pixel's mask logic
-are not built yet (see Status).
+extracted. A mask bit in a serial configuration chain (`rtl/pixel_ctrl.sv`, synthesised to the
+kit's standard cells) turns a noisy pixel off, and a Python model (`model/aqc.py`) gives detection
+delay, dead time, the V_DT for a wanted dead time, count loss and a jitter estimate. The layout of
+seq, lshift and the top cell is not drawn yet (see Status). The datasheet is `doc/datasheet.md`.
 
 ```
    V_BD + 2.5 V                                VDDH 3.3 V
@@ -40,7 +42,7 @@ No figure comes from an extracted whole pixel yet.
 
 | figure | limit | result | worst point | source |
 |---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.34 ns | ss_cold, 27 C | extracted leaves |
+| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.34 ns | ss_cold, 85 C | extracted leaves |
 | Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.43 ns | ss_cold, 85 C | extracted leaves |
 | Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.21 ns | ss_cold, 85 C | extracted leaves |
 | Dead time at V_DT = 1.08 V | 10 ns or less | 7.95 ns | ss_cold, 85 C | extracted leaves |
@@ -50,8 +52,12 @@ No figure comes from an extracted whole pixel yet.
 | Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted leaves |
 | Scripted sequence cases | 0 errors | 0 | every point | extracted leaves |
 | Start-up to armed, either supply first | 1000 ns or less | 569 ns | ss_cold, -20 C | extracted leaves |
-| Model against transistors, detection delay | 10% or less | not built | | |
-| Jitter, model estimate from .noise | stretch 20 ps | not built | | |
+| Model against transistors, detection delay | 10% or less | 0.70% | ss_cold | model, against extracted leaves |
+| Jitter, model estimate from .noise | stretch 20 ps | 0.106 ps (estimate) | ff_hot | model, .noise on extracted leaves |
+| Mask logic, self-checking testbench | 0 failures | 0 | RTL in Icarus | RTL |
+| Mask logic, reset test | 0 unknown outputs | 0 | RTL in Icarus | RTL |
+| Mask logic, setup and hold slack with a 5% derate | 0 ns or more | 0.155 ns setup, 0.201 ns hold | slow setup, fast hold | routed, OpenROAD flow |
+| Mask logic, routed violations | 0 | 0 | | routed, OpenROAD flow |
 
 The project's own rows hold the design review's cases and the blocks' budgets:
 
@@ -64,13 +70,15 @@ The project's own rows hold the design review's cases and the blocks' budgets:
 | VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point | extracted leaves |
 | VDDH current while VDD is absent | 10 uA or less | 0.026 uA | ff_hot, -20 C | extracted leaves |
 | Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C | extracted leaves |
+| OUT edges while the supplies ramp over 1 us with GATE held high | 0 | 0 | every corner | extracted leaves |
+| Synthesised mask logic on the pixel: masked silent, unmasked counting, mask set in a hold | 0 errors | 0 | every corner | extracted leaves, kit cells from their SPICE |
 | Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted leaves |
-| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.65 ns | ss, 85 C | extracted leaves |
+| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.66 ns | ss, 85 C | extracted leaves |
 | Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.17 ns | ss, 85 C | extracted leaves |
 | Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 7.91 ns | ss, 85 C | extracted leaves |
 | Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.77, 1.84, 4.37 ns | ff, 85 C | extracted leaves |
 | Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted leaves |
-| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.45, 3.23, 8.03 ns | ss_cold, 85 C | extracted leaves |
+| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.46, 3.23, 8.03 ns | ss_cold, 85 C | extracted leaves |
 | det: anode step 50% to DET 50% | 0.5 ns or less | 0.33 ns | ss_cold, 27 C | extracted det, schematic seq as its load |
 | switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.13 | ff_hot, 85 C | extracted |
 | timer: START to TEND at V_DT = 1.08 V | 5 ns or less | 4.28 ns | ss_cold, 85 C (also run at ss with bcs passives) | extracted |
@@ -78,11 +86,21 @@ The project's own rows hold the design review's cases and the blocks' budgets:
 | seq: outputs of a driven state sequence | 0 errors | 0 | every point | schematic |
 
 The stretch quench of 1.5 ns is met at the three corners but not at the VDD 1.08 V, VDDH 3.63 V
-crossing (1.65 ns). Two figures are printed with no row. The re-arm lag, from the anode at 125 mV to
+crossing (1.66 ns). Two figures are printed with no row. The re-arm lag, from the anode at 125 mV to
 R_H below 0.5 V, is 1.06 ns at worst (`event`, ss_cold, 85 C), and a photon at the restored anode
 plus 0.2 ns is counted within 0.79 ns (`sequence`, ss_cold, -20 C). The block testbenches were also
 run once at the crossings that the specification's ranges allow, outside CI: every block met its
 figures there (`doc/crossings.md`, `make crossings`).
+
+The model (`model/aqc.py`) takes its parameters from block runs that the `model` testbench makes at
+each corner: the detector's trip and delay and its anode load, the timer's current against V_DT,
+the charge that its sink takes and its trigger's delay, and the delays of seq, lshift and switch.
+In the same run it simulates the whole pixel's `event`. The model's dead time at V_DT = 1.08 V is
+within 0.25% of the event's at the three corners, and on a 12-photon train at tt both count 9. The
+jitter estimate is the circuit's own: 0.53 mV rms at SENSE from `.noise`, over SENSE's slope of 5.0
+to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up, which the bench SPAD does not
+model. `make model-record` writes the model at all nine corner and temperature points and its dead
+time against the transistors' at seven V_DT (`doc/data/`, plotted in the datasheet).
 
 `signoff run` on the four configurations in `signoff/` took 1221 s (20 minutes) on 8 cores, of
 which `signoff/aqc.toml` took about 19 minutes. `.ci/run` in a fresh clone with an empty HOME took 1473 s (25 minutes); CI aims at 30.
@@ -108,7 +126,8 @@ Each testbench's run time, summed over its runs in one `signoff run signoff/aqc.
 
 You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, a Python with the `klayout`
 module in `$PYTHON_EXE` (the layout script loads the kit's PCells through it and installs gdstk from
-PyPI into `build/pylib`), and `signoff`, the sign-off command of this workplace. `signoff` judges every row; its last line alone says what is signed off,
+PyPI into `build/pylib`), yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row; its last line alone says what is signed off,
 and only `SIGNOFF PASS` is. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 Run the main job, one photon through the pixel at the typical corner (it draws the core first):
@@ -118,6 +137,18 @@ Run the main job, one photon through the pixel at the typical corner (it draws t
 Run the project's tests and the whole sign-off of every configuration in `signoff/`, as CI does:
 
     make check
+
+These targets are run outside CI, and their records are committed:
+
+| target | what it does |
+|---|---|
+| `make crossings` | each block testbench at the four supply, process and passive crossings, into `doc/crossings.md` |
+| `make model-record` | the model testbench at every corner and temperature and the pixel's dead time at seven V_DT, into `doc/data/model_*.csv` |
+| `make count-rate` | Poisson trains at four photon rates on the transistor pixel at tt, into `doc/data/count_rate.csv` |
+| `make datasheet` | the datasheet's curves from those records and one `event` run (matplotlib from PyPI into `build/pyplot`) |
+
+`make flow` runs the mask logic through the OpenROAD flow alone, and `make logic` writes its
+synthesised netlist of kit cells (`build/logic/pixel_ctrl.sp`), which the `mask` testbench includes.
 
 ## Pins
 
@@ -164,6 +195,12 @@ sequencer's slow time-out t_R remains only as the last resort.
 GATE high holds Q high and H cleared: the anode sits at VDDH and nothing is counted. Releasing GATE
 runs a reset.
 
+The pixel's GATE input comes from the mask logic (`rtl/pixel_ctrl.sv`), which ORs the column's GATE
+line with a mask latch. The latch loads from a one-bit stage of a serial chain (SDI to SDO, clocked
+by SCLK) only on a rising SCLK while UPDATE is high, when the chain holds, so bits passing through
+the chain never reach the pixel. RST_N clears the chain and the latch, which leaves the pixel
+unmasked. The datasheet lists its pins and how to load a mask.
+
 | signal | function |
 |---|---|
 | H | hold latch, set by DET and not GATE and not TEND and (not Qd, or F, or RLATE), cleared by TEND or GATE (clear wins) |
@@ -184,7 +221,10 @@ runs a reset.
 | `signoff/` | the locked limits, the pixel's configuration with the project's own rows, one analog configuration for each drawn block, and `pending` |
 | `crossings/` | the configuration of the crossings run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
 | `tables/` | gm/ID, current density, intrinsic gain and Vth against L, and inverter delays, with their generator (`make tables`) |
-| `tools/` | the seeded photon train of `train` (`make train-photons`), the crossings record's writer and the run-time summary |
+| `rtl/` | the mask logic `pixel_ctrl.sv`, its testbenches and its synthesis script (`make logic`) |
+| `flow/` | the OpenROAD flow's configuration, constraints and script (`make flow`) |
+| `curves/` | the configuration of the count-rate record (`make count-rate`), kept out of `signoff/` |
+| `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings and count-rate records' writers, the datasheet's plots and the run-time summary |
 | `doc/` | the design review table, the design failures met, the crossings record and the layout pictures |
 | `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
 
@@ -200,6 +240,10 @@ runs a reset.
 | `sequence` | gate release, photons in hold, in reset early, midway and late before the trip and just after it, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset with a photon gated off, a GATE pulse shorter than the reset, a 0.8 ns GATE pulse 0.3 ns after R_H rises | errors, latency and avalanche charge of photons in the reset before the trip, latency of the re-armed photon |
 | `gate_hold` | a photon before, in and after a 1 us GATE hold | errors, highest SENSE level |
 | `startup` | VDDH first with both shifters forced on and forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
+| `startup_gated` | each supply first, VDD ramped over 1 us, GATE held high until both are up and then released | OUT edges during the ramps, time to armed after GATE falls |
+| `mask` | the synthesised mask logic (kit standard cells) driving the pixel's GATE: reset, a 1 shifted through, masked, unmasked, the mask set during a hold | errors, GATE delay from the update edge |
+| `logic` | `tools/logic_bench.py`: the mask logic's self-checking testbench and its reset test in Icarus | failures, unknown outputs |
+| `flow` | `flow/flow.py`: the mask logic through the kit's OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | setup and hold slack at each corner, routed violations |
 | `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`) | the block's own delays, levels and errors |
 
 Each pixel testbench writes its waveforms, and `benches/measure.py` prints the figures. A count error
@@ -211,6 +255,15 @@ way belongs to that avalanche and needs no count of its own.
 ## Status
 
 `signoff/pending` lists every row not met and every part not built, and CI prints it. Not built
-yet: the Python model with its `.noise` jitter estimate, the mask-bit logic and its flow, the
-layout of seq, lshift and the top cell, the circuit fault that moves a figure of the model, the
-fault in the logic, and the datasheet.
+yet: the layout of seq, lshift and the top cell, so no figure comes from an extracted whole pixel.
+The stretch quench of 1.5 ns is missed at the VDD 1.08 V, VDDH 3.63 V crossing.
+
+Four faults are planted, each a patch applied to a copy of the project, and `signoff run` must
+catch each one:
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/lshift_narrow_pulldown.patch` | the shifter's pull-down XM6 at 0.62 um instead of 6.2 um | row lshift_quench_edge (`signoff/aqc.toml`) |
+| `tests/faults/timer_mim_double_area.patch` | the timer's MIM entered and drawn at twice its length, which moves the model's dead time | row timer_short (`signoff/timer.toml`) |
+| `tests/faults/layout_timer.patch` | the Via1 onto the minimum-current device's drain left out of the timer's layout | LVS (`signoff/timer.toml`) |
+| `tests/faults/logic_mask_while_shifting.patch` | the mask loads from the chain on every SCLK, not only on update | row logic_bench (`signoff/aqc.toml`) |

@@ -178,3 +178,72 @@ vntol and abstol, one of the nine corner points or another stopped, at a point t
 change of method, tolerance or step limit (the kit's MOS models in ngspice often stop this way). With
 trap, vntol 10 uV and abstol 10 pA, all nine ran; the testbench's figures are hundreds of
 nanoseconds and tens of nanoamperes.
+
+## Mask logic and its flow
+
+**The Icarus reset test saw no power-up reset, and 21 checks failed at the first SCLK edges.** RST_N
+was initialised to 0 in its declaration, so it had no falling edge and the asynchronous reset never
+fired in simulation. RST_N now starts unknown and is driven low at 1 ns.
+
+**vvp crashed at start.** An automatic task argument had a default that referred to another argument.
+Every argument is now passed explicitly.
+
+**Icarus could not read the kit's cell models** ("sorry: ifnone with an edge-sensitive path"). Their
+specify blocks hold only zero delays, so gate-level runs use `-gno-specify`.
+
+**The synthesised netlist's ports came out in another order than the RTL's**, because `read_slang`
+reorders them, and yosys's `write_spice` lists a cell's pins in Liberty's order (`or2_1` as A B X)
+where the kit's SPICE has X A B. `tools/kit_netlist.py` writes each instance in the order of the
+kit's own `.subckt` line and takes the module's port order explicitly.
+
+**yosys's `check -assert` reported the outputs undriven**, because the kit cells were black boxes
+without pin directions. The synthesis script reads the Liberty with `read_liberty -lib` first. A
+yosys script expands no environment variable, so the Makefile links the Liberty into `build/logic/`.
+
+**A photon in the first mask script met the previous photon's hold at ss_cold.** The dead time at
+V_DT 0.401 V is 33 ns at ss_cold against 18 ns at tt. Counted photons are now 45 ns apart or more.
+
+**The floorplan stopped with PDN-0185** (insufficient width for TopMetal1 straps), even with a 45 um
+core. The platform's grid puts 2.2 um TopMetal stripes on a 75.6 um pitch, which needs a core over
+about 50 um wide. `flow/pdn.tcl` keeps the platform's ring and Metal1 rails and leaves out the
+stripes, so the core stays 25 um.
+
+**OpenROAD crashed (signal 11 in `sta::CheckFanouts::check`)** when the report run asked for the
+fanout violation count with one corner loaded. The report run counts the violators in
+`report_check_types -violators` instead.
+
+## Model
+
+**The ramp came out 48% long at V_DT = 1.08 V (3% at 0 V, tt) from C_T times the swing over the
+timer current.** The starving NMOS's drain is cleared while START is low, and its channel (up to
+97 fF in triode) takes 5 fC to 39 fC of the ramp's 105 fC when START rises. The model subtracts that
+charge, integrated from the sink's small-signal capacitance against its level at each V_DT.
+
+**The trigger's delay from its static trip to TEND was 1.9 ns at 1.08 V but 12.6 ns at 0 V (tt).**
+A slow ramp lingers at the trigger's fold, so the delay grows as the slope to the power -1/3. The
+model interpolates in that variable between ramps measured at 1.08 V, 0.5 V and 0 V. A ramp forced
+from a source read 2 ns to 4 ns long, because the PMOS stack's inner node had not charged as it does
+on a ramp from VDD, so the measured ramps come from the timer itself.
+
+**The jitter estimate was half what it should be.** The model's SENSE slope at the trip was
+10.8 V/ns against 5.4 V/ns in `event`, because on the avalanche edge SENSE lags the anode through the
+clamp although its DC gain is 1.0. The det deck now measures SENSE's slope over the anode's at the
+trip (0.50 at tt).
+
+**The anode load read 51 fF on a 0.1 V/ns ramp and 34 fF at 10 V/ns.** Slow ramps also charge the
+inner nodes of the long bleed and keeper stacks. The load is taken at 10 V/ns, the avalanche's own
+rate.
+
+**The model testbench failed at 2 of 9 points on a garbled figure line.** ngspice's notes on stderr
+landed inside stdout lines of a shared log. The two streams now go to separate files, and figures are
+read from stdout only. A recovered operating point ("Dynamic gmin stepping failed") was also read as
+a failure; only failed measures, errors and missing vectors now count.
+
+**The MIM fault gave no value instead of failing `timer_short`.** Under a layout fault only labelled
+nets keep their names, and with twice the MIM the 0 V hold (1065 ns at ss_cold, -20 C) outlasted the
+testbench's 1000 ns window. The timer's layout now labels `ramp` and `trip`, and the 0 V case runs to
+1300 ns.
+
+**A MIM widened in w left the ramp unconnected in extraction.** The cmim PCell centres its via array,
+so its top plate then starts 0.55 um in and misses the strip that ends at x = 10.7 um. Any resize of
+this MIM in w must move that strip too.
