@@ -156,8 +156,12 @@ def main():
     # Run synthesis to the routed design
     progress(f"running the flow into {work}")
     started = time.monotonic()
-    env = dict(os.environ, WORK_HOME=str(work), FLOW_VARIANT=VARIANT, NUM_CORES=str(args.threads))
-    run(["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
+    # The stock flow's Makefile is not safe in parallel, so a make that calls this script must not
+    # pass its jobserver and -j or -k down to it.
+    env = {name: value for name, value in os.environ.items()
+           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    env.update(WORK_HOME=str(work), FLOW_VARIANT=VARIANT, NUM_CORES=str(args.threads))
+    run(["make", "-j1", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
          f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={args.threads}", "finish"],
         work / "flow.log", args.timeout, env, work)
     progress(f"flow done in {time.monotonic() - started:.0f} s")

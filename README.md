@@ -221,11 +221,13 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `signoff/` | the locked limits, the pixel's configuration with the project's own rows, one analog configuration for each drawn block, and `pending` |
 | `crossings/` | the configuration of the crossings run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
 | `tables/` | gm/ID, current density, intrinsic gain and Vth against L, and inverter delays, with their generator (`make tables`) |
+| `model/` | the Python model `aqc.py`, the `model` testbench that feeds it from block runs, and its records (`make model-record`) |
+| `benches/model/` | the decks that the `model` testbench runs |
 | `rtl/` | the mask logic `pixel_ctrl.sv`, its testbenches and its synthesis script (`make logic`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and script (`make flow`) |
 | `curves/` | the configuration of the count-rate record (`make count-rate`), kept out of `signoff/` |
 | `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings and count-rate records' writers, the datasheet's plots and the run-time summary |
-| `doc/` | the design review table, the design failures met, the crossings record and the layout pictures |
+| `doc/` | the datasheet with its curves and records (`doc/data/`), the design review table, the design failures met, the crossings record and the layout pictures |
 | `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
 
 ## Testbenches
@@ -242,6 +244,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `startup` | VDDH first with both shifters forced on and forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
 | `startup_gated` | each supply first, VDD ramped over 1 us, GATE held high until both are up and then released | OUT edges during the ramps, time to armed after GATE falls |
 | `mask` | the synthesised mask logic (kit standard cells) driving the pixel's GATE: reset, a 1 shifted through, masked, unmasked, the mask set during a hold | errors, GATE delay from the update edge |
+| `model` | `model/bench.py`: block runs of det, timer, seq, lshift and switch, a `.noise` run at SENSE, the whole pixel's event and, at tt, a short photon train, feeding the model | model against transistors on detection delay, jitter estimate, model and event dead time, count loss |
 | `logic` | `tools/logic_bench.py`: the mask logic's self-checking testbench and its reset test in Icarus | failures, unknown outputs |
 | `flow` | `flow/flow.py`: the mask logic through the kit's OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | setup and hold slack at each corner, routed violations |
 | `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`) | the block's own delays, levels and errors |

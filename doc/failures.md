@@ -247,3 +247,8 @@ testbench's 1000 ns window. The timer's layout now labels `ramp` and `trip`, and
 **A MIM widened in w left the ramp unconnected in extraction.** The cmim PCell centres its via array,
 so its top plate then starts 0.55 um in and misses the strip that ends at x = 10.7 um. Any resize of
 this MIM in w must move that strip too.
+
+**The flow stopped after the floorplan in CI** ("No rule to make target 2_1_floorplan.sdc"), once the
+configurations ran side by side under `make -j`. The flow script inherited make's jobserver and its
+-j and -k, and the stock flow's Makefile is not safe in parallel. `flow/flow.py` now clears MAKEFLAGS
+and runs the flow with -j1.
