@@ -102,25 +102,34 @@ to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up, which the
 model. `make model-record` writes the model at all nine corner and temperature points and its dead
 time against the transistors' at seven V_DT (`doc/data/`, plotted in the datasheet).
 
-`signoff run` on the four configurations in `signoff/` took 1221 s (20 minutes) on 8 cores, of
-which `signoff/aqc.toml` took about 19 minutes. `.ci/run` in a fresh clone with an empty HOME took 1473 s (25 minutes); CI aims at 30.
+`.ci/run` in a fresh clone with an empty HOME took 1719 s (29 minutes) on 8 cores, within CI's
+aim of 30 minutes. Of that, `signoff run signoff/aqc.toml` took 1647 s for its rows and 35 s for its
+faults, and the three analog configurations ran beside it. The machine's load moves these times by
+10% to 20% from run to run, so the margin is small. `sequence` is the largest share. Its maximum
+step could not be raised from 0.1 ns to 0.2 ns, because the run then stopped with 'timestep too small'
+at tt, -20 C, VDDH 2.97 V.
 
-Each testbench's run time, summed over its runs in one `signoff run signoff/aqc.toml`
+Each testbench's run time, summed over its runs in that `signoff run signoff/aqc.toml`
 (`python3 tools/bench_times.py build/signoff/aqc/spec`):
 
 | testbench | runs | summed run time (s) | share |
 |---|---|---|---|
-| sequence | 13 | 2935 | 32% |
-| startup | 9 | 1879 | 21% |
-| event | 43 | 1293 | 14% |
-| matching | 50 | 1266 | 14% |
-| gate_hold | 9 | 544 | 6% |
-| hold_long | 9 | 486 | 5% |
-| train | 1 | 373 | 4% |
-| seq | 9 | 157 | 2% |
-| power | 1 | 156 | 2% |
-| lshift | 9 | 63 | 1% |
-| all | 153 | 9151 | 100% |
+| sequence | 13 | 4053 | 31% |
+| startup | 9 | 2108 | 16% |
+| event | 43 | 1621 | 13% |
+| matching | 50 | 1512 | 12% |
+| gate_hold | 9 | 759 | 6% |
+| hold_long | 9 | 593 | 5% |
+| train | 1 | 453 | 4% |
+| mask | 3 | 449 | 3% |
+| model | 3 | 400 | 3% |
+| startup_gated | 3 | 265 | 2% |
+| seq | 9 | 236 | 2% |
+| power | 1 | 211 | 2% |
+| flow | 1 | 164 | 1% |
+| lshift | 9 | 100 | 1% |
+| logic | 1 | 1 | 0% |
+| all | 164 | 12923 | 100% |
 
 ## Quick start
 

@@ -68,7 +68,7 @@ GATE must stay high until both supplies are up. With GATE low, OUT rises while V
 middle: with either supply first and VDD ramped over 1 us at tt, each pixel gave one OUT edge with no
 photon (`startup_gated` with GATE tied low, schematic seq and lshift, extracted leaves). With GATE
 held high through ramps of about 1 us, no OUT edge appears at any of the three corners, and the
-pixel is armed 1.5 ns to 3.3 ns after GATE falls (`startup_gated`, row startup_gated, extracted
+pixel is armed 1.8 ns to 3.1 ns after GATE falls (`startup_gated`, row startup_gated, extracted
 leaves).
 
 Apply VDDH before the SPAD bias. With the SPAD biased and VDDH absent, the quench PMOS's drain
