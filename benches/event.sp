@@ -5,10 +5,10 @@
 .param vdt=1.08
 
 * power up with the gate high, release it to arm, then one photon
-VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
-VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+VGATE gate_src 0 PWL(0 0 2n {vdd} 12n {vdd} 12.1n 0)
+VPHOTON photon 0 PWL(0 0 25n 0 25.05n 1 25.15n 1 25.2n 0)
 
-.tran 20p 70n 0 0.1n uic
+.tran 20p 50n 0 0.1n uic
 .control
 set wr_singlescale
 set wr_vecnames

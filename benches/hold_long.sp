@@ -5,11 +5,11 @@
 .param vdt=0
 
 * power up with the gate high, release it to arm, then one photon
-VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
-VPHOTON photon 0 PWL(0 0 40n 0 40.05n 1 40.15n 1 40.2n 0)
+VGATE gate_src 0 PWL(0 0 2n {vdd} 12n {vdd} 12.1n 0)
+VPHOTON photon 0 PWL(0 0 25n 0 25.05n 1 25.15n 1 25.2n 0)
 
 * the hold is idle, so only the edges need fine steps
-.tran 20p 800n 0 0.2n uic
+.tran 20p 700n 0 0.2n uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,15 +22,27 @@ class WaveError(Exception):
     pass
 
 
+def flat_name(name):
+    """A probe's column once the pixel is a flat extraction: v(xdut.xseq.f) is written v(xdut.xseq_f)."""
+    head, _, rest = name.partition("(")
+    path = rest.rstrip(")").split(".")
+    if not rest.endswith(")") or len(path) < 3:
+        return name
+    return f"{head}({path[0]}.{'_'.join(path[1:])})"
+
+
 class Waves:
     def __init__(self, columns):
         self.columns = columns
         self.time = columns["time"]
 
     def __getitem__(self, name):
-        if name not in self.columns:
-            raise WaveError(f"no column {name}")
-        return self.columns[name]
+        if name in self.columns:
+            return self.columns[name]
+        flat = flat_name(name)
+        if flat in self.columns:
+            return self.columns[flat]
+        raise WaveError(f"no column {name}")
 
     def at(self, name, when):
         values = self[name]
@@ -193,6 +205,14 @@ def event(waves):
     }
 
 
+def detection(waves):
+    """Avalanche to DET alone, for a run that stops soon after the detector fires."""
+    vdd = waves.level("v(vdd_src)")
+    avalanche = first_crossing(waves, "v(xspad.held)", AVALANCHE_LEVEL, True, what="avalanche")
+    detect = first_crossing(waves, "v(xdut.det)", vdd / 2, True, avalanche, "DET")
+    return {"delay_ns": (detect - avalanche) * 1e9}
+
+
 def dead_time(waves):
     times = event_times(waves)
     return {"dead_ns": (times["restored"] - times["detect"]) * 1e9}
@@ -348,16 +368,28 @@ def armed_time(waves, pixel, supply_on, vdd, vddh):
 
 
 def startup(waves):
-    """Both supply orders; the slowest pixel sets armed_ns."""
-    vdd = waves["v(wrong_vdd_src)"][-1]
-    vddh = waves["v(wrong_vddh_src)"][-1]
+    """Both supply orders, all three pixels in one run; the slowest pixel sets armed_ns."""
+    return startup_runs({"wrong": waves, "right": waves, "late": waves})
+
+
+def startup_runs(runs):
+    """Both supply orders from the runs of the wrong, right and late pixels, each maybe a run of its own."""
+    missing = {"wrong", "right", "late"} - set(runs)
+    if missing:
+        raise WaveError(f"no run of the {', '.join(sorted(missing))} pixel")
     armed, absent = [], []
     for name in ("wrong", "right"):
+        waves = runs[name]
+        vdd = waves[f"v({name}_vdd_src)"][-1]
+        vddh = waves[f"v({name}_vddh_src)"][-1]
         supply = f"v({name}_vdd_src)"
         vdd_on = first_crossing(waves, supply, 0.9 * vdd, True, what=f"{name} VDD")
         vdd_start = first_crossing(waves, supply, 0.02 * vdd, True, what=f"{name} VDD start")
         armed.append(armed_time(waves, f"x{name}", vdd_on, vdd, vddh))
         absent.append(abs(average(waves.time, waves[f"i(v{name}_vddh)"], vdd_start - 50e-9, vdd_start)))
+    waves = runs["late"]
+    vdd = waves["v(late_vdd_src)"][-1]
+    vddh = waves["v(late_vddh_src)"][-1]
     vddh_on = first_crossing(waves, "v(late_vddh_src)", 0.9 * vddh, True, what="late VDDH")
     armed.append(armed_time(waves, "xlate", vddh_on, vdd, vddh))
     return {"armed_ns": max(armed) * 1e9, "vddh_absent_ua": max(absent) * 1e6}
@@ -465,6 +497,7 @@ def mask(waves):
 
 BENCHES = {
     "event": event,
+    "detect": detection,
     "hold_long": dead_time,
     "matching": dead_time,
     "power": power,

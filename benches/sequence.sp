@@ -6,11 +6,11 @@
 
 * case times, placed from a first event that the control block runs alone
 .param hold_mid=5n reset_early=8n reset_mid=9n reset_late=9.5n trip=10n restored=11n timer_end=8n reset_on=8.5n
-.param photon_a=45n hold_a=100n reset_a=150n early_a=200n late_a=250n tail_a=300n dead_a=350n burst_a=400n
-.param gate_hold_a=450n gate_reset_a=530n gate_short_a=610n gate_pulse_a=680n
+.param photon_a=25n hold_a=65n reset_a=105n early_a=145n late_a=185n tail_a=225n dead_a=265n burst_a=305n
+.param gate_hold_a=350n gate_reset_a=430n gate_short_a=505n gate_pulse_a=570n
 
 * gate: release, assert in hold, in reset, a pulse shorter than the reset, a pulse early in the reset
-VGATE gate_src 0 PWL(0 0 2n {vdd} 30n {vdd} 30.1n 0
+VGATE gate_src 0 PWL(0 0 2n {vdd} 12n {vdd} 12.1n 0
 + {gate_hold_a+hold_mid} 0 {gate_hold_a+hold_mid+0.1n} {vdd} {gate_hold_a+hold_mid+30n} {vdd} {gate_hold_a+hold_mid+30.1n} 0
 + {gate_reset_a+reset_mid} 0 {gate_reset_a+reset_mid+0.1n} {vdd} {gate_reset_a+reset_mid+20n} {vdd} {gate_reset_a+reset_mid+20.1n} 0
 + {gate_short_a+timer_end+0.5n} 0 {gate_short_a+timer_end+0.6n} {vdd} {gate_short_a+timer_end+0.9n} {vdd} {gate_short_a+timer_end+1n} 0
@@ -53,12 +53,12 @@ set wr_vecnames
 
 * time the first event alone
 save v(vdd_src) v(vddh_src) v(photon) v(anode) v(xdut.r_h) v(xdut.det) v(xdut.tend)
-tran 20p 75n 0 50p uic
+tran 20p 55n 0 0.1n uic
 meas tran first_supply FIND v(vdd_src) AT=10n
 meas tran first_high FIND v(vddh_src) AT=10n
 let half = first_supply / 2
 let half_high = first_high / 2
-meas tran first_photon WHEN v(photon)=0.5 RISE=1 FROM=40n
+meas tran first_photon WHEN v(photon)=0.5 RISE=1 FROM=20n
 meas tran first_tend WHEN v(xdut.tend)=$&half RISE=1 FROM=first_photon
 meas tran first_on WHEN v(xdut.r_h)=$&half_high RISE=1 FROM=first_tend
 meas tran first_early WHEN v(anode)=2.3 FALL=1 FROM=first_tend
@@ -86,7 +86,7 @@ alterparam trip = $&trip
 alterparam restored = $&restored
 reset
 save v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(out) v(xdut.r) v(xdut.xseq.f) v(xdut.r_h) @b.xspad.baval[i]
-tran 20p 760n 0 0.1n uic
+tran 20p 650n 0 0.1n uic
 wrdata waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(out) v(xdut.r) v(xdut.xseq.f) v(xdut.r_h) @b.xspad.baval[i]
 .endc
 .end

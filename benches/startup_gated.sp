@@ -2,25 +2,27 @@
 .include benches/spad.sp
 .include cells/aqc_pixel.sp
 .param vdt=0
+.param vdd_ramp=1u vddh_ramp=100n
 
-* VDDH first, then VDD over 1 us, GATE following VDD until both are up
-VHIGH_VDDH high_vddh_src 0 PWL(0 0 100n {vddh})
+* VDDH first, then VDD, GATE following VDD until both are up
+VHIGH_VDDH high_vddh_src 0 PWL(0 0 {vddh_ramp} {vddh})
 RHIGH_VDDH high_vddh_src high_vddh 2
 CHIGH_VDDH high_vddh 0 100p
-VHIGH_VDD high_vdd_src 0 PWL(0 0 100n 0 1100n {vdd})
+VHIGH_VDD high_vdd_src 0 PWL(0 0 {vddh_ramp} 0 {vddh_ramp + vdd_ramp} {vdd})
 RHIGH_VDD high_vdd_src high_vdd 2
 CHIGH_VDD high_vdd 0 100p
-VHIGH_GATE high_gate_src 0 PWL(0 0 100n 0 1100n {vdd} 1200n {vdd} 1200.1n 0)
+VHIGH_GATE high_gate_src 0 PWL(0 0 {vddh_ramp} 0 {vddh_ramp + vdd_ramp} {vdd} {vddh_ramp + vdd_ramp + 100n} {vdd}
++ {vddh_ramp + vdd_ramp + 100.1n} 0)
 RHIGH_GATE high_gate_src high_gate 50
 
-* VDD first over 1 us, then VDDH
-VLOW_VDD low_vdd_src 0 PWL(0 0 1000n {vdd})
+* VDD first, then VDDH
+VLOW_VDD low_vdd_src 0 PWL(0 0 {vdd_ramp} {vdd})
 RLOW_VDD low_vdd_src low_vdd 2
 CLOW_VDD low_vdd 0 100p
-VLOW_VDDH low_vddh_src 0 PWL(0 0 1000n 0 1100n {vddh})
+VLOW_VDDH low_vddh_src 0 PWL(0 0 {vdd_ramp} 0 {vdd_ramp + vddh_ramp} {vddh})
 RLOW_VDDH low_vddh_src low_vddh 2
 CLOW_VDDH low_vddh 0 100p
-VLOW_GATE low_gate_src 0 PWL(0 0 1000n {vdd} 1200n {vdd} 1200.1n 0)
+VLOW_GATE low_gate_src 0 PWL(0 0 {vdd_ramp} {vdd} {vdd_ramp + vddh_ramp + 100n} {vdd} {vdd_ramp + vddh_ramp + 100.1n} 0)
 RLOW_GATE low_gate_src low_gate 50
 
 * SPAD bias and bias pins, shared
@@ -49,7 +51,7 @@ CLOW_LOAD low_out_buffered 0 10f
 
 * solver settings as in the startup testbench, for the same regenerative edges with a supply absent
 .option method=trap vntol=1e-5 abstol=1e-11 trtol=1
-.tran 20p 1350n 0 1n
+.tran 20p {vdd_ramp + vddh_ramp + 250n} 0 1n
 .control
 set wr_singlescale
 set wr_vecnames

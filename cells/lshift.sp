@@ -4,8 +4,8 @@
 * input buffer
 XM1 AB A VDD VDD sg13_lv_pmos w=2.6u l=0.13u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u $ A below 10 fF at ff (7.3 fF)
 XM2 AB A VSS VSS sg13_lv_nmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-XM3 AP AB VDD VDD sg13_lv_pmos w=4.3u l=0.13u ng=2 as=1.462p ad=0.817p ps=9.96u pd=5.06u $ drives the XC1 kick
-XM4 AP AB VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u $ sinks the X pull-down current
+XM3 AP AB VDD VDD sg13_lv_pmos w=4.3u l=0.13u ng=4 as=1.1395p ad=0.817p ps=8.57u pd=5.82u $ drives the XC1 kick
+XM4 AP AB VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=4 as=1.219p ad=0.874p ps=9.02u pd=6.12u $ sinks the X pull-down current
 XM5 AN AP VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=4 as=1.431p ad=1.026p ps=10.22u pd=6.92u $ drives the XC2 kick
 XM6 AN AP VSS VSS sg13_lv_nmos w=6.2u l=0.13u ng=4 as=1.643p ad=1.178p ps=11.42u pd=7.72u $ sinks the XB pull-down current
 
@@ -60,7 +60,7 @@ XM31 YB X VSS VSS sg13_hv_nmos w=4.6u l=0.45u ng=2 as=1.564p ad=0.874p ps=10.56u
 XM32 YBN YB VDDH VDDH sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM33 YBN YB YBM VSS sg13_hv_nmos w=2.5u l=0.45u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u $ Schmitt, trips 0.73 V to 0.95 V below VDDH
 XM34 YBM YB VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XM35 VDDH YBN YBM VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ holds YBM up, sets the high trip
+XM35 VDDH YBN YBM VSS sg13_hv_nmos w=4u l=0.45u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u $ holds YBM up, sets the high trip
 XM36 YBHI YBN VDDH VDDH sg13_hv_pmos w=2.5u l=0.4u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
 XM37 YBHI YBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -80,16 +80,5 @@ XM45 NP CLEARN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u
 XM46 OFF AP NP VDD sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XM47 OFF CLEARN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM48 OFF AP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ OFF falls through AP, ahead of the outputs
-
-* wire loads
-XCW1 X VSS cparasitic c=2f
-XCW2 XB VSS cparasitic c=2f
-XCW3 AB VSS cparasitic c=1f
-XCW4 AP VSS cparasitic c=5f $ includes the XC1 bottom plate
-XCW5 AN VSS cparasitic c=5f
-XCW6 GXB VSS cparasitic c=1f
-XCW7 GX VSS cparasitic c=1f
-XCW8 YBN VSS cparasitic c=1f
-XCW9 CLEARN VSS cparasitic c=1f
 
 .ends lshift

@@ -12,7 +12,7 @@ XM6 ROFFB ROFF VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps
 * hold clear, active low
 XM7 CLEARB_p TEND VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM8 CLEARB GATE CLEARB_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-XM9 CLEARB TEND VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
+XM9 CLEARB TEND VSS VSS sg13_lv_nmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06 $ twice M10: the timer end reaches R through CLEARB
 XM10 CLEARB GATE VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
 
 * re-arm flag: set by DET low with Q low, cleared by Q
@@ -57,18 +57,18 @@ XM39 SETB_n2 RLATE SETB_n3 VSS sg13_lv_nmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-
 XM40 SETB_n3 TENDB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 
 * hold latch H
-XM41 H SETB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ drives three gates and wire
+XM41 H SETB VDD VDD sg13_lv_pmos w=1.68u l=0.13u as=5.712e-13 ad=5.712e-13 ps=4.04e-06 pd=4.04e-06 $ drives three gates and wire, wider than M42 for the set edge to START
 XM42 H HB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM43 H SETB H_n1 VSS sg13_lv_nmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM44 H_n1 HB VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM45 HB H VDD VDD sg13_lv_pmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06 $ feedback gate kept small so the set wins quickly
-XM46 HB CLEARB VDD VDD sg13_lv_pmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
+XM46 HB CLEARB VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06 $ twice M45: the timer end reaches R through HB
 XM47 HB H HB_n1 VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
 XM48 HB_n1 CLEARB VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
 
 * quench command, held until the reset switch is off
-XM49 QIB_p H VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-XM50 QIB GATE QIB_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
+XM49 QIB_p H VDD VDD sg13_lv_pmos w=1.68u l=0.13u as=5.712e-13 ad=5.712e-13 ps=4.04e-06 pd=4.04e-06 $ QIB rises on the timer end's path to R
+XM50 QIB GATE QIB_p VDD sg13_lv_pmos w=1.68u l=0.13u as=5.712e-13 ad=5.712e-13 ps=4.04e-06 pd=4.04e-06
 XM51 QIB H VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM52 QIB GATE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM53 QI QIB VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06
@@ -104,14 +104,11 @@ XM76 R RLATE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88
 
 * timer start and output
 XM77 HN H VDD VDD sg13_lv_pmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06
-XM78 HN H VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
+XM78 HN H VSS VSS sg13_lv_nmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06 $ its fall raises START and OUT
 XM79 START HN VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06 $ timer input and wire
 XM80 START HN VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM81 OUT HN VDD VDD sg13_lv_pmos w=1.68u l=0.13u as=5.712e-13 ad=5.712e-13 ps=4.04e-06 pd=4.04e-06 $ pin, a kit buffer and column wire
 XM82 OUT HN VSS VSS sg13_lv_nmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06
+XM83 OUT GATE VSS VSS sg13_lv_nmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06 $ OUT stays low while GATE is high, also as the supplies come up
 
-* wire loads
-XCWZQ ZQ VSS cparasitic c=1f
-XCWH H VSS cparasitic c=2f
-XCWQI QI VSS cparasitic c=2f
 .ends seq

@@ -333,13 +333,8 @@ class Pixel:
         return rate / (1 + rate * self.counting_dead_time(vdt))
 
     def counts(self, photon_times, vdt):
-        """Counts of a given photon train, each photon after the last counted one by the dead time."""
-        dead = self.counting_dead_time(vdt)
-        counted, last = 0, -math.inf
-        for when in sorted(photon_times):
-            if when - last >= dead:
-                counted, last = counted + 1, when
-        return counted
+        """Counts of a given photon train at one V_DT."""
+        return train_counts(photon_times, self.counting_dead_time(vdt))
 
     def sense_slope(self):
         """SENSE slope at the trip, from the anode's RC rise through the clamp."""
@@ -349,6 +344,16 @@ class Pixel:
     def jitter(self, sense_noise_v):
         """Estimate: rms noise at SENSE over its slope at the trip."""
         return _positive("SENSE noise", sense_noise_v) / self.sense_slope()
+
+
+def train_counts(photon_times, dead_s):
+    """Non-paralysable counter: each photon at least dead_s after the last counted one is counted."""
+    dead = _positive("counting dead time", dead_s)
+    counted, last = 0, -math.inf
+    for when in sorted(_finite("photon time", value) for value in photon_times):
+        if when - last >= dead:
+            counted, last = counted + 1, when
+    return counted
 
 
 def error_pct(model, transistors):

@@ -12,9 +12,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches"), str(ROOT / "tools")]
 import aqc  # noqa: E402
 import measure  # noqa: E402
+import wire_loads  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 TRAIN_CORNER = "tt"
@@ -32,8 +33,11 @@ class RunError(Exception):
     pass
 
 
+NAME = "model"
+
+
 def say(text):
-    print(f"model: {text}", file=sys.stderr, flush=True)
+    print(f"{NAME}: {text}", file=sys.stderr, flush=True)
 
 
 def environment(name):
@@ -43,9 +47,30 @@ def environment(name):
     return value
 
 
-def deck_text(name, params):
-    """A deck from benches/model with the run's paths and parameters filled in."""
-    text = (DECKS / f"{name}.sp").read_text()
+def block_wires():
+    """Each wire between the blocks, from the extracted top in this run's netlist: .param name and farads."""
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    schematic = (ROOT / "cells" / "aqc_pixel.sp").read_text()
+    cells = {cell for cell, _ in wire_loads.instances(schematic, "aqc_pixel")}
+    nets = ["ANODE", "DET", "RLATE", "TEND", "START", "QOFF", "ROFF", "Q", "R", "QN_H", "R_H"]
+    try:
+        loads = wire_loads.between_blocks(netlist, {cell: netlist for cell in cells}, schematic, nets)
+    except wire_loads.LoadError as error:
+        raise RunError(f"wire loads from the extracted top: {error}")
+    return {f"wire_{net.lower()}": between for net, (_, between) in loads.items()}
+
+
+WIRES = {}
+
+
+def deck_text(name, params, decks=DECKS):
+    """A deck from benches/model with the run's paths, wire loads and parameters filled in."""
+    text = (decks / f"{name}.sp").read_text()
+    wanted = set(re.findall(r"\b(wire_\w+)=", " ".join(re.findall(r"(?m)^\.param\b.*$", text))))
+    missing = wanted - set(WIRES)
+    if missing:
+        raise RunError(f"{name}.sp needs {', '.join(sorted(missing))}, which the extracted top does not give")
+    params = {**{key: WIRES[key] for key in wanted}, **params}
     for key, value in params.items():
         text, found = re.subn(rf"(?m)^(\.param\b.*\b{key}=)\S+", rf"\g<1>{value:.9g}", text)
         if found != 1:
@@ -55,9 +80,9 @@ def deck_text(name, params):
     return re.sub(r"\$(SIGNOFF_HEADER|SIGNOFF_NETLIST|PDK_ROOT|ROOT)\b", lambda match: places[match[1]], text)
 
 
-def simulate(folder, name, figures=(), **params):
+def simulate(folder, name, figures=(), decks=DECKS, **params):
     """Run one deck in ngspice; returns what it printed and the named figures among that."""
-    (folder / f"{name}.sp").write_text(deck_text(name, params))
+    (folder / f"{name}.sp").write_text(deck_text(name, params, decks))
     started = time.monotonic()
 
     # keep ngspice's two streams apart, because its notes on stderr can land inside a printed line
@@ -139,6 +164,10 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     say(f"corner {corner}, VDD {vdd} V, {environment('SIGNOFF_TEMP')} C, in {folder}")
     figures = {}
+
+    # wire loads between the blocks, from the extracted top
+    WIRES.update(block_wires())
+    say("wire loads: " + ", ".join(f"{key[5:].upper()} {value * 1e15:.1f} fF" for key, value in WIRES.items()))
 
     # detector, its anode load and the noise at SENSE
     _, det = simulate(folder, "det", ["anode_trip_v", "sense_trip_v", "sense_transfer", "detector_ns"])

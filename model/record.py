@@ -18,7 +18,7 @@ TEMPS = (-20, 27, 85)
 VDT_POINTS = (0.0, 0.2, 0.3, 0.4, 0.5, 0.7)
 EVENT_VDT = 1.08
 CURVE_VDT = sorted({round(0.02 * step, 2) for step in range(55)} | {0.401})
-NETLIST = "extracted det, switch and timer; schematic seq and lshift; estimated wiring between blocks"
+NETLIST = "extracted, each block and the whole pixel from its own layout"
 POINT = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?[\d.]+)(?:_vdt_(?P<vdt>[\d.]+))?$")
 
 

@@ -63,6 +63,21 @@ class BenchTimes(unittest.TestCase):
         with self.assertRaises(bench_times.TimeError):
             bench_times.bench_times(self.spec)
 
+    def test_every_configuration_and_fault(self):
+        root = os.path.join(self.spec, "signoff")
+        make_run(os.path.join(root, "aqc", "spec", "event", "tt"), 1000, 1040)
+        make_run(os.path.join(root, "timer", "spec", "timer", "tt"), 2000, 2005)
+        make_run(os.path.join(root, "timer", "faults", "mim", "run", "spec", "timer", "tt"), 3000, 3012)
+        folders = bench_times.signoff_folders(root)
+        self.assertEqual([label for label, _ in folders], ["aqc", "timer", "timer, fault mim"])
+        self.assertEqual(bench_times.bench_times(folders[2][1])["timer"], (12, 1))
+
+    def test_configuration_without_spec_fails(self):
+        root = os.path.join(self.spec, "signoff")
+        os.makedirs(os.path.join(root, "det", "drc"))
+        with self.assertRaises(bench_times.TimeError):
+            bench_times.signoff_folders(root)
+
 
 if __name__ == "__main__":
     unittest.main()

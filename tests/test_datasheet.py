@@ -16,6 +16,13 @@ tt,85,0.401,22.0,20.6
 ss_cold,27,0.401,30.1,28.4
 """
 
+RATES = """# count rate
+photon_rate_mhz,count_rate_mhz,errors,photons,counts,model_counts,model_count_rate_mhz
+19.00,15.00,0,19,15,15,15.00
+78.00,34.00,0,78,34,32,32.00
+171.00,40.00,0,171,40,41,41.00
+"""
+
 
 class Records(unittest.TestCase):
     def setUp(self):
@@ -56,6 +63,18 @@ class Records(unittest.TestCase):
     def test_empty_record_fails(self):
         with self.assertRaises(datasheet.DataError):
             datasheet.read_csv(self.write("corner,vdt_v\n"), ("corner", "vdt_v"))
+
+    def test_largest_count_difference(self):
+        rows = datasheet.read_csv(self.write(RATES), ("counts", "model_counts"))
+        self.assertEqual(datasheet.largest_difference(rows), 2)
+
+    def test_garbled_model_count_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.read_csv(self.write(RATES.replace(",32,", ",thirty,")), ("counts", "model_counts"))
+
+    def test_missing_model_count_fails(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.read_csv(self.write(RATES.replace(",model_counts", ",model")), ("counts", "model_counts"))
 
 
 if __name__ == "__main__":

@@ -109,6 +109,13 @@ class ReadWaves(Folder):
         with self.assertRaises(measure.WaveError):
             waves["v(b)"]
 
+    def test_inner_probe_of_flat_extraction(self):
+        waves = measure.read_waves(self.write("time v(xdut.xseq_f) v(xdut.r)\n0 0 1\n1e-9 1 0\n2e-9 0 1\n"))
+        self.assertEqual(waves["v(xdut.xseq.f)"], [0, 1, 0])
+        self.assertEqual(waves["v(xdut.r)"], [1, 0, 1])
+        with self.assertRaises(measure.WaveError):
+            waves["v(xdut.xlsq.x)"]
+
 
 class Crossings(unittest.TestCase):
     def test_interpolates_both_directions(self):
@@ -134,6 +141,16 @@ class Event(Folder):
         self.assertEqual(figures["shoot_pc"], 0.0)
         # R_H falls through 0.5 V at 21.6 + 0.1 * 2.8 / 3.3 ns, after the anode is restored at 21.5 ns
         self.assertAlmostEqual(figures["rearm_lag_ns"], 21.6 + 0.1 * 2.8 / 3.3 - 21.5, delta=0.002)
+
+    def test_known_detection(self):
+        figures = measure.detection(self.waves(30, event_signals()))
+        self.assertAlmostEqual(figures["delay_ns"], 10.30 - 10.00, delta=0.002)
+
+    def test_detection_without_det_fails(self):
+        signals = event_signals()
+        signals["v(xdut.det)"] = constant(0.0)
+        with self.assertRaises(measure.WaveError):
+            measure.detection(self.waves(30, signals))
 
     def test_rearm_lag_before_restoration_is_negative(self):
         signals = event_signals()
@@ -307,7 +324,8 @@ class Startup(Folder):
         vddh_ramp = pwl([(0, 0), (300, 0), (400, 3.3)])
         signals = {"v(wrong_vdd_src)": pwl([(0, 0), (300, 0), (400, 1.2)]),
                    "v(right_vdd_src)": pwl([(0, 0), (320, 0), (420, 1.2)]),
-                   "v(wrong_vddh_src)": constant(3.3), "v(late_vddh_src)": vddh_ramp}
+                   "v(late_vdd_src)": constant(1.2), "v(wrong_vddh_src)": constant(3.3),
+                   "v(right_vddh_src)": constant(3.3), "v(late_vddh_src)": vddh_ramp}
         for name, armed in (("wrong", wrong_armed), ("right", right_armed), ("late", late_armed)):
             signals[f"v({name}_anode)"] = pwl([(0, 3.3), (armed - 1, 3.3), (armed, 0)])
             signals[f"v(x{name}.xseq.f)"] = constant(1.2)
@@ -346,6 +364,23 @@ class Startup(Folder):
         signals["v(late_anode)"] = constant(3.3)
         with self.assertRaises(measure.WaveError):
             measure.startup(self.waves(1000, signals, 0.5))
+
+    def pixel_run(self, signals, name):
+        """The columns of one pixel alone, as a run of its own writes them."""
+        own = {key: value for key, value in signals.items() if f"{name}_" in key or f"x{name}." in key}
+        return self.waves(1000, own, 0.5)
+
+    def test_pixels_in_runs_of_their_own(self):
+        signals = self.signals(600, 900, 5e-6, 2e-6)
+        runs = {name: self.pixel_run(signals, name) for name in ("wrong", "right", "late")}
+        figures = measure.startup_runs(runs)
+        self.assertAlmostEqual(figures["armed_ns"], 900 + 0.1 - (300 + 0.9 * 100), delta=0.6)
+        self.assertAlmostEqual(figures["vddh_absent_ua"], 5.0, delta=0.01)
+
+    def test_missing_pixel_run_fails(self):
+        signals = self.signals(600, 900, 5e-6, 2e-6)
+        with self.assertRaises(measure.WaveError):
+            measure.startup_runs({name: self.pixel_run(signals, name) for name in ("wrong", "late")})
 
 
 class StartupGated(Folder):

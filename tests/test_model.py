@@ -300,12 +300,29 @@ class Testbench(unittest.TestCase):
 
     def test_deck_gets_paths_and_parameters(self):
         places = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "PDK_ROOT": "/kit"}
-        with mock.patch.dict(os.environ, places):
+        wires = {"wire_start": 4.7e-15, "wire_tend": 6.1e-15}
+        with mock.patch.dict(os.environ, places), mock.patch.dict(bench.WIRES, wires):
             text = bench.deck_text("timer_edges", {"trip": 0.61, "stop": 4.2e-7, "fast": 1.08, "middle": 0.5, "slow": 0.0})
         self.assertIn(".include /run/header.spice\n", text)
         self.assertIn(".include /run/cells.spice\n", text)
         self.assertIn(".param trip=0.61 stop=4.2e-07 fast=1.08 middle=0.5 slow=0\n", text)
+        self.assertIn(".param wire_start=4.7e-15 wire_tend=6.1e-15\n", text)
         self.assertNotIn("$", text.replace("$&", ""))
+
+    def test_deck_without_its_wire_loads_fails(self):
+        places = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "PDK_ROOT": "/kit"}
+        with mock.patch.dict(os.environ, places), mock.patch.dict(bench.WIRES, {"wire_start": 4.7e-15}, clear=True):
+            with self.assertRaises(bench.RunError):
+                bench.deck_text("timer_edges", {"trip": 0.61, "stop": 4.2e-7, "fast": 1.08, "middle": 0.5, "slow": 0.0})
+
+    def test_wire_loads_need_the_extracted_top(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as handle:
+                handle.write("* blocks only\n.subckt det ANODE VCLAMP DET VDD VSS\nC0 DET VSS 1f\n.ends det\n")
+            with mock.patch.dict(os.environ, {"SIGNOFF_NETLIST": netlist}):
+                with self.assertRaises(bench.RunError):
+                    bench.block_wires()
 
     def test_deck_without_the_parameter_or_outside_signoff_fails(self):
         places = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice", "PDK_ROOT": "/kit"}

@@ -42,13 +42,43 @@ def bench_times(spec_folder):
     return times
 
 
+def signoff_folders(root):
+    """Every configuration's spec folder under signoff's build folder, and each fault's: (label, folder)."""
+    if not os.path.isdir(root):
+        raise TimeError(f"no folder {root}")
+    folders = []
+    for name in sorted(os.listdir(root)):
+        config = os.path.join(root, name)
+        if not os.path.isdir(config):
+            continue
+        spec = os.path.join(config, "spec")
+        if not os.path.isdir(spec):
+            raise TimeError(f"{config} has no spec folder")
+        folders.append((name, spec))
+        faults = os.path.join(config, "faults")
+        for fault in sorted(os.listdir(faults)) if os.path.isdir(faults) else []:
+            spec = os.path.join(faults, fault, "run", "spec")
+            if os.path.isdir(spec):
+                folders.append((f"{name}, fault {fault}", spec))
+    if not folders:
+        raise TimeError(f"{root} holds no configuration")
+    return folders
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec_folder", help="for example build/signoff/aqc/spec")
+    parser.add_argument("folder", help="a spec folder (build/signoff/aqc/spec), or with --all signoff's build folder")
+    parser.add_argument("--all", action="store_true", help="every configuration and fault under the folder")
     arguments = parser.parse_args(argv[1:])
-    print(f"reading {arguments.spec_folder}", file=sys.stderr)
+    print(f"reading {arguments.folder}", file=sys.stderr)
     try:
-        times = bench_times(arguments.spec_folder)
+        if arguments.all:
+            times = {}
+            for label, folder in signoff_folders(arguments.folder):
+                for bench, value in bench_times(folder).items():
+                    times[f"{label}: {bench}"] = value
+        else:
+            times = bench_times(arguments.folder)
     except TimeError as error:
         print(f"bench_times.py: {error}", file=sys.stderr)
         return 1

@@ -47,7 +47,7 @@ def read_csv(path, columns):
             except (TypeError, ValueError):
                 parsed[name] = row[name]
         for name in columns:
-            if not isinstance(parsed[name], float) and name.endswith(("_ns", "_mhz", "_v")):
+            if not isinstance(parsed[name], float) and name.endswith(("_ns", "_mhz", "_v", "counts")):
                 raise DataError(f"{path}: '{row[name]}' in column {name} is not a number")
         rows.append(parsed)
     if not rows:
@@ -61,7 +61,7 @@ def plot_event(waves_path, output):
     plt = pyplot()
     waves = measure.read_waves(waves_path)
     time_ns = [when * 1e9 for when in waves.time]
-    window = [index for index, when in enumerate(time_ns) if 39 <= when <= 49]
+    window = [index for index, when in enumerate(time_ns) if 24 <= when <= 34]
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 4.2))
     for name, label in (("v(anode)", "ANODE"), ("v(xdut.qn_h)", "QN_H"), ("v(xdut.r_h)", "R_H")):
         upper.plot([time_ns[i] for i in window], [waves[name][i] for i in window], label=label, lw=1)
@@ -73,7 +73,7 @@ def plot_event(waves_path, output):
     for axes in (upper, lower):
         axes.grid(alpha=0.3)
         axes.legend(loc="upper right", fontsize=8)
-    upper.set_title("One photon at 40 ns, V_DT = 1.08 V, tt 27 C (extracted leaves)", fontsize=9)
+    upper.set_title("One photon at 25 ns, V_DT = 1.08 V, tt 27 C (extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
@@ -121,9 +121,15 @@ def counting_dead_ns(curve, corner, temp, vdt):
     return match[0]
 
 
+def largest_difference(rates):
+    """Largest difference between the transistors' and the model's counts of one train."""
+    return max(abs(row["counts"] - row["model_counts"]) for row in rates)
+
+
 def plot_count_rate(curve_path, rate_path, output, vdt=0.401):
     curve = read_csv(curve_path, ("corner", "temp_c", "vdt_v", "counting_dead_ns"))
-    rates = read_csv(rate_path, ("photon_rate_mhz", "count_rate_mhz"))
+    rates = read_csv(rate_path, ("photon_rate_mhz", "count_rate_mhz", "counts", "model_counts",
+                                 "model_count_rate_mhz"))
     dead_ns = counting_dead_ns(curve, "tt", 27.0, vdt)
     dead_s = dead_ns * 1e-9
     plt = pyplot()
@@ -131,11 +137,13 @@ def plot_count_rate(curve_path, rate_path, output, vdt=0.401):
     counted = [rate / (1 + rate * dead_s) for rate in photon]
     figure, axes = plt.subplots(figsize=SIZE)
     axes.loglog([rate / 1e6 for rate in photon], [rate / 1e6 for rate in counted], lw=1,
-                label=f"model, non-paralysable {dead_ns:.1f} ns")
+                label=f"model mean, non-paralysable {dead_ns:.1f} ns")
     axes.loglog([rate / 1e6 for rate in photon], [rate / 1e6 for rate in photon], ":", color="grey", lw=0.8,
                 label="no loss")
     axes.loglog([row["photon_rate_mhz"] for row in rates], [row["count_rate_mhz"] for row in rates], "o",
-                ms=4, label="transistors, 1 us Poisson train")
+                ms=8, mfc="none", label="transistors, 1 us Poisson train")
+    axes.loglog([row["photon_rate_mhz"] for row in rates], [row["model_count_rate_mhz"] for row in rates], "x",
+                ms=6, color="black", label="model, same photons")
     axes.set_xlabel("photon rate (Mphoton/s)")
     axes.set_ylabel("count rate (Mcount/s)")
     axes.set_title(f"tt 27 C, V_DT = {vdt} V (20 ns dead time)", fontsize=9)
@@ -144,6 +152,7 @@ def plot_count_rate(curve_path, rate_path, output, vdt=0.401):
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
+    return largest_difference(rates)
 
 
 def main():
@@ -158,8 +167,11 @@ def main():
         plot_dead_time(os.path.join(args.data, "model_curve.csv"), os.path.join(args.data, "model_dead_time.csv"),
                        os.path.join(args.output, "datasheet_dead_time.png"))
         print("datasheet: count rate", file=sys.stderr)
-        plot_count_rate(os.path.join(args.data, "model_curve.csv"), os.path.join(args.data, "count_rate.csv"),
-                        os.path.join(args.output, "datasheet_count_rate.png"))
+        difference = plot_count_rate(os.path.join(args.data, "model_curve.csv"),
+                                     os.path.join(args.data, "count_rate.csv"),
+                                     os.path.join(args.output, "datasheet_count_rate.png"))
+        print(f"datasheet: largest difference between transistor and model counts in a train: {difference:g}",
+              file=sys.stderr)
         print("datasheet: one event", file=sys.stderr)
         plot_event(args.event, os.path.join(args.output, "datasheet_event.png"))
     except (DataError, measure.WaveError) as error:

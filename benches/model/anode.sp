@@ -1,6 +1,7 @@
 * model: the front end's own load on the anode
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_anode=0 wire_det=0 wire_rlate=0
 .param anode_trip=0.42
 
 * supplies through their source resistance
@@ -25,9 +26,9 @@ RRESET r_h_src r_h 300
 * the anode's blocks and wiring, without the SPAD
 XDET anode vclamp det vdd 0 det
 XSW anode qn_h r_h rlate vdd vddh 0 switch
-XCWANODE anode 0 cparasitic c=8f
-XCWDET det 0 cparasitic c=3f
-XCWRLATE rlate 0 cparasitic c=3f
+XCWANODE anode 0 cparasitic c={wire_anode}
+XCWDET det 0 cparasitic c={wire_det}
+XCWRLATE rlate 0 cparasitic c={wire_rlate}
 
 * anode ramp at about the avalanche's own rate, 10 V/ns
 * A slower ramp also charges the inner nodes of the long bleed and keeper stacks, which an avalanche

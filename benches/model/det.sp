@@ -1,6 +1,7 @@
 * model: detector trip and delay
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_anode=0 wire_det=0
 
 * supply through its source resistance
 VVDD vdd_src 0 {vdd}
@@ -17,11 +18,11 @@ VANODE anode_src 0 PWL(0 0 30n 0 30.05n 2.45)
 RSERIES anode_src anode 500
 CJUNCTION anode 0 0.25p
 CWIRE anode 0 0.1p
-XCWANODE anode 0 cparasitic c=8f
+XCWANODE anode 0 cparasitic c={wire_anode}
 
 * detector
 XDUT anode vclamp det vdd 0 det
-XCWDET det 0 cparasitic c=3f
+XCWDET det 0 cparasitic c={wire_det}
 
 * load: the sequencer, armed by a GATE pulse long before the avalanche
 VGATE gate_src 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)

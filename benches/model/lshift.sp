@@ -1,6 +1,7 @@
 * model: shifter delays on the reset path
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_r=0 wire_r_h=0 wire_qn_h=0 wire_roff=0 wire_anode=0
 
 * supplies through their source resistance, ramped up from 0 V
 VVDD vdd_src 0 PWL(0 0 2n {vdd})
@@ -15,25 +16,25 @@ VCOMMAND command_src 0 PWL(0 {vdd} 20n {vdd} 20.05n 0 40n 0 40.05n {vdd})
 RCOMMAND command_src command 100
 XMDRIVEP a command vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
 XMDRIVEN a command 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XCWA a 0 cparasitic c=2f
+XCWA a 0 cparasitic c={wire_r}
 
 * shifter
 XDUT a y yb off vdd vddh 0 lshift
-XCWY y 0 cparasitic c=6f
-XCWYB yb 0 cparasitic c=6f
-XCWOFF off 0 cparasitic c=4f
+XCWY y 0 cparasitic c={wire_r_h}
+XCWYB yb 0 cparasitic c={wire_qn_h}
+XCWOFF off 0 cparasitic c={wire_roff}
 
 * load on Y: a copy of the reset switch on its own anode, brought back to VDDH between edges
 XMRESET reset_anode y 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMRESTORE reset_anode y vddh vddh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 CRESETSPAD reset_anode 0 0.35p
-XCWRESET reset_anode 0 cparasitic c=8f
+XCWRESET reset_anode 0 cparasitic c={wire_anode}
 
 * load on YB: a copy of the quench switch on its own anode, brought back to ground between edges
 XMQUENCH quench_anode yb vddh vddh sg13_hv_pmos w=7u l=0.4u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
 XMDRAIN quench_anode yb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 CQUENCHSPAD quench_anode 0 0.35p
-XCWQUENCH quench_anode 0 cparasitic c=8f
+XCWQUENCH quench_anode 0 cparasitic c={wire_anode}
 
 * load on OFF: the sequencer's input gate
 XMOFFP off_load off vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u

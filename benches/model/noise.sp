@@ -1,6 +1,7 @@
 * model: noise at SENSE with the anode at the trip
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_anode=0 wire_det=0 wire_rlate=0
 .param anode_trip=0.42
 
 * supplies through their source resistance
@@ -21,7 +22,7 @@ VAVALANCHE avalanche 0 DC {anode_trip} AC 1
 RSERIES avalanche anode 500
 CJUNCTION anode 0 0.25p
 CWIRE anode 0 0.1p
-XCWANODE anode 0 cparasitic c=8f
+XCWANODE anode 0 cparasitic c={wire_anode}
 
 * switch gates held armed
 VQUENCH qn_h_src 0 {vddh}
@@ -32,8 +33,8 @@ RRESET r_h_src r_h 300
 * detector and switch, DET loaded by a gate of the sequencer's size
 XDET anode vclamp det vdd 0 det
 XSW anode qn_h r_h rlate vdd vddh 0 switch
-XCWDET det 0 cparasitic c=3f
-XCWRLATE rlate 0 cparasitic c=3f
+XCWDET det 0 cparasitic c={wire_det}
+XCWRLATE rlate 0 cparasitic c={wire_rlate}
 XMLOADP det_load det vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMLOADN det_load det 0 0 sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

@@ -2,6 +2,7 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param wire_det=0 wire_tend=0 wire_qoff=0 wire_roff=0 wire_rlate=0 wire_q=0 wire_r=0 wire_start=0
 
 * input driver, a buffer whose output stage is sized as the block that drives the input
 .subckt driver IN OUT VDD VSS wp=1u wn=0.5u
@@ -31,17 +32,17 @@ XDRIVETEND tend_src tend vdd 0 driver wp=1u wn=0.5u
 XDRIVEQOFF qoff_src qoff vdd 0 driver wp=1u wn=0.5u
 XDRIVEROFF roff_src roff vdd 0 driver wp=1u wn=0.5u
 XDRIVERLATE rlate_src rlate vdd 0 driver wp=1.68u wn=0.84u
-XCWDET det 0 cparasitic c=3f
-XCWTEND tend 0 cparasitic c=3f
-XCWQOFF qoff 0 cparasitic c=4f
-XCWROFF roff 0 cparasitic c=4f
-XCWRLATE rlate 0 cparasitic c=3f
+XCWDET det 0 cparasitic c={wire_det}
+XCWTEND tend 0 cparasitic c={wire_tend}
+XCWQOFF qoff 0 cparasitic c={wire_qoff}
+XCWROFF roff 0 cparasitic c={wire_roff}
+XCWRLATE rlate 0 cparasitic c={wire_rlate}
 
 * sequencer
 XDUT det gate tend qoff roff rlate q r start out vdd 0 seq
-XCWQ q 0 cparasitic c=2f
-XCWR r 0 cparasitic c=2f
-XCWSTART start 0 cparasitic c=3f
+XCWQ q 0 cparasitic c={wire_q}
+XCWR r 0 cparasitic c={wire_r}
+XCWSTART start 0 cparasitic c={wire_start}
 
 * loads: the shifters' and the timer's input gates, and the pixel's output buffer
 XMQLOADP q_load q vdd vdd sg13_lv_pmos w=2.6u l=0.13u ng=2 as=0.884p ad=0.494p ps=6.56u pd=3.36u

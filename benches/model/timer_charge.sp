@@ -1,6 +1,7 @@
 * model: ramp and sink capacitance against V_DT
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_tend=0
 .param trip=0.6
 
 * supply, START and V_DT, held
@@ -12,7 +13,7 @@ VVDT vdt 0 0
 XDUT start vdt tend vdd 0 timer
 VRAMP xdut.ramp 0 DC {vdd} AC 1
 VSINK xdut.sink 0 DC 0 AC 0
-XCWTEND tend 0 cparasitic c=3f
+XCWTEND tend 0 cparasitic c={wire_tend}
 
 .csparam trip_level={trip}
 

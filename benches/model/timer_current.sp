@@ -1,6 +1,7 @@
 * model: timer current against V_DT
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_tend=0
 
 * supply, START and V_DT, held for the sweeps
 VVDD vdd 0 {vdd}
@@ -12,7 +13,7 @@ VVDT vdt 0 0
 * discharge current of the starving path at each ramp level.
 XDUT start vdt tend vdd 0 timer
 VRAMP xdut.ramp 0 {vdd}
-XCWTEND tend 0 cparasitic c=3f
+XCWTEND tend 0 cparasitic c={wire_tend}
 
 .csparam vdd_level={vdd}
 

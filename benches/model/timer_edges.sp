@@ -1,6 +1,7 @@
 * model: timer start and Schmitt trigger delays
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.param wire_start=0 wire_tend=0
 .param trip=0.6 stop=700n fast=1.08 middle=0.5 slow=0
 
 * supply through its source resistance
@@ -26,19 +27,19 @@ XMHNP hold_n hold vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.
 XMHNN hold_n hold 0 0 sg13_lv_nmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
 XMSTP start hold_n vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.224p ad=1.224p ps=7.88u pd=7.88u
 XMSTN start hold_n 0 0 sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XCWSTART start 0 cparasitic c=9f
+XCWSTART start 0 cparasitic c={3*wire_start}
 
 * timers, each with its load: the sequencer's TEND inputs as one gate
 XFAST start vdt_fast tend_fast vdd 0 timer
-XCWFAST tend_fast 0 cparasitic c=3f
+XCWFAST tend_fast 0 cparasitic c={wire_tend}
 XMFASTP load_fast tend_fast vdd vdd sg13_lv_pmos w=2.04u l=0.13u as=0.694p ad=0.694p ps=4.76u pd=4.76u
 XMFASTN load_fast tend_fast 0 0 sg13_lv_nmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
 XMIDDLE start vdt_middle tend_middle vdd 0 timer
-XCWMIDDLE tend_middle 0 cparasitic c=3f
+XCWMIDDLE tend_middle 0 cparasitic c={wire_tend}
 XMMIDDLEP load_middle tend_middle vdd vdd sg13_lv_pmos w=2.04u l=0.13u as=0.694p ad=0.694p ps=4.76u pd=4.76u
 XMMIDDLEN load_middle tend_middle 0 0 sg13_lv_nmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
 XSLOW start vdt_slow tend_slow vdd 0 timer
-XCWSLOW tend_slow 0 cparasitic c=3f
+XCWSLOW tend_slow 0 cparasitic c={wire_tend}
 XMSLOWP load_slow tend_slow vdd vdd sg13_lv_pmos w=2.04u l=0.13u as=0.694p ad=0.694p ps=4.76u pd=4.76u
 XMSLOWN load_slow tend_slow 0 0 sg13_lv_nmos w=0.84u l=0.13u as=0.286p ad=0.286p ps=2.36u pd=2.36u
 

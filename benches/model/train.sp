@@ -4,7 +4,6 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/spad.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/cells/aqc_pixel.sp
 .include $ROOT/benches/train_photons.sp
 .param vdt=0.401
 * V_DT for 20 ns at tt, as in the train testbench
@@ -17,6 +16,6 @@ VGATE gate_src 0 PWL(0 0 2n {vdd} 20n {vdd} 20.1n 0)
 set wr_singlescale
 set wr_vecnames
 run
-wrdata train_waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(out) v(xdut.r) v(xdut.xseq.f)
+wrdata train_waves.txt v(vdd_src) v(vddh_src) v(photon) v(xspad.held) v(anode) v(out) v(xdut.r) v(xdut.xseq_f)
 .endc
 .end

@@ -1,0 +1,18 @@
+* detect: one photon, stopped once the detector has fired
+.include benches/spad.sp
+.include benches/fixture.sp
+.include cells/aqc_pixel.sp
+.param vdt=1.08
+
+* power up with the gate high, release it to arm, then one photon
+VGATE gate_src 0 PWL(0 0 2n {vdd} 12n {vdd} 12.1n 0)
+VPHOTON photon 0 PWL(0 0 25n 0 25.05n 1 25.15n 1 25.2n 0)
+
+.tran 20p 28n 0 0.1n uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt v(vdd_src) v(photon) v(xspad.held) v(anode) v(xdut.det)
+.endc
+.end
