@@ -6,7 +6,11 @@ plan (cases 1 to 6). The first landing, every block at transistor level on the s
 from its netlists, testbenches and waveforms at ss_cold 85 C, with a Poisson photon train at
 80 Mphoton/s that the testbenches do not contain (cases 7 to 11), and the changed plan was reviewed
 once more by a reviewer who had no part in it (cases 12 to 16). Cases 17 to 19 were found by reading
-the plan against the specification, and case 20 by ramping the supplies slowly with GATE low. Each case that held is listed below with its fix and the
+the plan against the specification, and case 20 by ramping the supplies slowly with GATE low. The
+landing with the drawn core was reviewed from a fresh clone's CI run, its waveforms at ss_cold 85 C,
+and Poisson trains, GATE toggling, V_DT steps and slow supply ramps that the testbenches do not
+contain, and the plan for the whole layout and the four-pixel group went to one more reviewer who
+had no part in it (cases 21 to 31). Each case that held is listed below with its fix and the
 testbench or run that covers it. Rows and figures named in the last column are in
 ``signoff/aqc.toml`` (the project's rows) or in the locked limits. Where a case is not covered yet,
 its entry in ``signoff/pending`` says so.
@@ -147,11 +151,11 @@ its entry in ``signoff/pending`` says so.
      - The leaves' analog configurations were thought to fail the lock check, the top would get
        no DRC, and rows would read "extracted" while the wiring between blocks is estimated.
      - moderate
-     - A configuration that includes no locked limits passes the lock check. Each drawn leaf has
-       its own analog configuration, and every figure on drawn blocks says "extracted leaves,
-       estimated wiring between blocks" until the top is drawn.
-     - ``signoff run`` on ``signoff/det.toml``, ``switch.toml`` and ``timer.toml``; the source
-       column of the README's results
+     - A configuration that includes no locked limits passes the lock check. Each drawn cell has
+       its own analog configuration, the top among them, and a figure says "extracted" only where
+       the whole pixel was simulated from its extraction.
+     - ``signoff run`` on every analog configuration in ``signoff/``; the source column of the
+       README's results
    * - 15
      - The mask chain as planned had no reset and no update latch, so its output is unknown after
        reset and bits passing through the chain reach the gate input while shifting.
@@ -185,7 +189,8 @@ its entry in ``signoff/pending`` says so.
      - serious
      - The top cell ``aqc_pixel`` gets its own layout key with DRC and LVS, and the binding rows
        run on its extracted netlist without the estimated wire loads.
-     - Not built yet: the layout item in ``signoff/pending``
+     - ``signoff/aqc_pixel.toml`` (DRC, LVS, pixel_detection_delay, pixel_width); every pixel
+       testbench of ``signoff/aqc.toml`` on the flat extraction of ``aqc_pixel``
    * - 19
      - SENSE drives only MOS gates, so the clamp's subthreshold current charges it above
        VCLAMP less the threshold during a long hold, towards 1.6 V at ff_hot, beyond the sg13_lv
@@ -203,3 +208,87 @@ its entry in ``signoff/pending`` says so.
      - The power sequence holds GATE high until both supplies are up; the datasheet says so.
      - ``startup_gated``: both orders, VDD over 1 us, GATE held high and then released, at each
        corner (row startup_gated, no OUT edge)
+   * - 21
+     - A shared timer bias whose follower drain comes from an lv PMOS mirror on VDD cannot hold
+       R_REF above about 0.6 V at VDD 1.08 V, so I_REF and the short dead time fall short at
+       V_DT = 1.08 V, and a single-stage PMOS-input OTA cannot lift the follower's gate to the
+       2.0 V it needs.
+     - serious
+     - I_REF is mirrored from VDDH by hv PMOS, the OTA's output swings towards VDDH, and its input
+       pair's n-wells sit at VDDH.
+     - Not built: the four-pixel group is later work
+   * - 22
+     - Each pixel's timer start in a shared-bias group kicks VB through the starving device's
+       channel charge (about 10 fC against the 90 fC of a 50 ns ramp), so a neighbour's hold moves
+       by several percent with a plain diode on VB.
+     - serious
+     - Keep the starving device's gate charge constant, or drive VB from a node with many times the
+       pixel's gm.
+     - Not built: the four-pixel group is later work
+   * - 23
+     - The group's pixel-to-pixel spread is the single pixel's, since the bias's offset is common
+       to the four.
+     - moderate
+     - The budget reads no worse than the single pixel's (1.06% at tt) and 2% at every corner.
+     - Not built: the four-pixel group is later work
+   * - 24
+     - At a fixed V_DT the group's R_REF x C_T alone spans about +22% and -19% over the corners,
+       and a pixel's own minimum current does not scale with R x C.
+     - moderate
+     - The floor current comes from the bias through a second resistor, the untrimmed budget is
+       +-30% over corners and +-15% over temperature, and R_REF may be trimmed from the chain.
+     - Not built: the four-pixel group is later work
+   * - 25
+     - On a machine with two cores the summed simulation time of CI sets its length, and the
+       extracted top adds nodes and devices to every pixel run.
+     - moderate
+     - The summed simulation time stays under 9000 s. The configurations share the cores without
+       oversubscribing them. The start-up testbench runs each supply order on a pixel of its own,
+       so that no run steps through another pixel's edges, and the sequence cases sit closer
+       together. No timing row loses a corner, a temperature or a case.
+     - ``tools/bench_times.py`` figures in the README, before and after the extracted top
+   * - 26
+     - On the flat extraction of the top, the testbenches' probes of inner nets (F, R, R_H, QN_H,
+       SENSE) and the start-up testbench's ``.ic`` on the shifters' X and XB could name nothing.
+     - moderate
+     - Every probed inner net is labelled in its block's layout with its schematic name. The probes
+       are rewritten to the flat names (``xdut.xseq.f`` to ``xdut.xseq_f``), and ``measure.py``
+       reads either form. A probe that names nothing is an ngspice error, which voids the run.
+     - Every pixel testbench of ``signoff/aqc.toml`` on the extracted top (``sequence``,
+       ``gate_hold``, ``startup``, ``startup_gated``)
+   * - 27
+     - The kit's PCell library writes preprocessed modules to fixed names in the temp directory
+       and deletes them, so two layout builds at once race. The timer configuration builds the
+       layout for its two faults side by side and failed by chance in a fresh clone.
+     - serious
+     - Every layout script runs with a temp directory of its own (``make layout``).
+     - ``signoff run signoff/timer.toml`` in two fresh clones, both SIGNOFF PASS
+   * - 28
+     - The datasheet's count-rate points lie up to 12% above the model's curve, and one 1 us train
+       cannot tell a model error from Poisson spread.
+     - moderate
+     - The model's counter is fed each train's own photon times, and both counts are recorded side
+       by side. They differ by one count at most.
+     - ``make count-rate`` (``doc/data/count_rate.csv``) and the datasheet's plot
+   * - 29
+     - Supplies ramped over 10 us at ss_cold -20 C, VDDH first, stopped a pixel run with
+       'timestep too small' at node vdd.
+     - moderate
+     - ``startup_gated`` with 10 us ramps runs at every corner and both temperature ends in either
+       order. A stop was met only with a maximum step of 1 ns under gear, where the step control
+       took a 0.49 ns step into the timer's Schmitt edge (``doc/failures.md``).
+     - ``make slow-ramps`` (``doc/slow_ramps.md``)
+   * - 30
+     - The estimated wire loads assumed a 20 um by 40 um pixel, while the leaves alone take about
+       2500 um2, so every pixel figure rested on that estimate.
+     - moderate
+     - The binding rows run on the flat extraction of the drawn top, and the README compares each
+       estimated load with its extracted capacitance.
+     - Every pixel testbench on the extracted top; ``make wire-loads`` and the README's table
+   * - 31
+     - With only the project's own keys left in ``signoff/pending``, ``signoff run
+       signoff/aqc.toml`` ends with SIGNOFF PASS, while the README said that the verdict is
+       SIGNOFF OPEN while rows stand there.
+     - minor
+     - The README says what the last line covers and what ``signoff/pending`` still lists.
+     - The README

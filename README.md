@@ -7,11 +7,11 @@ dead time set by the control voltage V_DT, and then resets the anode to ground. 
 count rate against afterpulsing. The design follows the voltage-mode quench circuit of the 0.35 um
 line sensor in *Development of an Active Single-Photon Avalanche Diode Line Sensor* (diploma thesis,
 TU Wien, 2022, section 2.4), with the anode swing cut from 9.9 V to the 3.3 V that sg13_hv MOS can
-switch. Every block is at transistor level, and the core (det, switch and timer) is drawn and
-extracted. A mask bit in a serial configuration chain (`rtl/pixel_ctrl.sv`, synthesised to the
-kit's standard cells) turns a noisy pixel off, and a Python model (`model/aqc.py`) gives detection
-delay, dead time, the V_DT for a wanted dead time, count loss and a jitter estimate. The layout of
-seq, lshift and the top cell is not drawn yet (see Status). The datasheet is `doc/datasheet.md`.
+switch. Every block is at transistor level, and the whole front end is drawn from the kit's PCells
+and extracted: the pixel is 50.4 um wide along the SPAD line and 62.8 um deep (3164 um2). A mask bit
+in a serial configuration chain (`rtl/pixel_ctrl.sv`, synthesised to the kit's standard cells) turns
+a noisy pixel off, and a Python model (`model/aqc.py`) gives detection delay, dead time, the V_DT
+for a wanted dead time, count loss and a jitter estimate. The datasheet is `doc/datasheet.md`.
 
 ```
    V_BD + 2.5 V                                VDDH 3.3 V
@@ -33,113 +33,164 @@ seq, lshift and the top cell is not drawn yet (see Status). The datasheet is `do
 
 ## Results
 
-The figures below come from `signoff run` on the configurations in `signoff/`, and each is the worst
-over the corners tt, ss_cold and ff_hot, each at -20 C, 27 C and 85 C, unless a single point is
-named. The source column says what was simulated. "Extracted leaves" means that det, switch and
-timer are simulated from their extracted layouts (capacitance only), while seq and lshift are
-schematic with junction areas and the wiring between blocks is estimated in `cells/aqc_pixel.sp`.
-No figure comes from an extracted whole pixel yet.
+The figures below come from `signoff run` on the configurations in `signoff/` (`make signoff`,
+2026-12-21), and each is the worst over the corners tt, ss_cold and ff_hot, each at -20 C, 27 C and
+85 C, unless a single point is named. "Extracted" means that the testbench simulated Magic's flat
+extraction of the whole drawn pixel (capacitance only), wiring between the blocks included.
+`build/signoff/aqc/netlists/` holds that netlist for the pixel testbenches, and the `model`
+testbench's netlist holds the extracted blocks beside it.
 
 | figure | limit | result | worst point | source |
 |---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.34 ns | ss_cold, 85 C | extracted leaves |
-| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.43 ns | ss_cold, 85 C | extracted leaves |
-| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.21 ns | ss_cold, 85 C | extracted leaves |
-| Dead time at V_DT = 1.08 V | 10 ns or less | 7.95 ns | ss_cold, 85 C | extracted leaves |
-| Dead time at V_DT = 0 V | 100 ns or more | 137 ns (up to 580 ns) | ff_hot, 85 C | extracted leaves |
-| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.06% | tt | extracted leaves |
-| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 34.2 uA | tt | extracted leaves |
-| Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted leaves |
-| Scripted sequence cases | 0 errors | 0 | every point | extracted leaves |
-| Start-up to armed, either supply first | 1000 ns or less | 569 ns | ss_cold, -20 C | extracted leaves |
-| Model against transistors, detection delay | 10% or less | 0.70% | ss_cold | model, against extracted leaves |
-| Jitter, model estimate from .noise | stretch 20 ps | 0.106 ps (estimate) | ff_hot | model, .noise on extracted leaves |
+| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.41 ns | ss_cold, 27 C | extracted |
+| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.52 ns | ss_cold, 85 C | extracted |
+| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.26 ns | ss_cold, 85 C | extracted |
+| Dead time at V_DT = 1.08 V | 10 ns or less | 8.07 ns | ss_cold, 85 C | extracted |
+| Dead time at V_DT = 0 V | 100 ns or more | 138 ns (up to 581 ns) | ff_hot, 85 C | extracted |
+| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.25% | tt | extracted |
+| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 35.2 uA | tt | extracted |
+| Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted |
+| Scripted sequence cases | 0 errors | 0 | every point | extracted |
+| Start-up to armed, either supply first | 1000 ns or less | 515 ns | ss_cold, -20 C | extracted |
+| Model against transistors, detection delay | 10% or less | 6.8% | ss_cold | model, against extracted |
+| Jitter, model estimate from .noise | stretch 20 ps | 0.105 ps (estimate) | ff_hot | model, .noise on extracted |
 | Mask logic, self-checking testbench | 0 failures | 0 | RTL in Icarus | RTL |
 | Mask logic, reset test | 0 unknown outputs | 0 | RTL in Icarus | RTL |
 | Mask logic, setup and hold slack with a 5% derate | 0 ns or more | 0.155 ns setup, 0.201 ns hold | slow setup, fast hold | routed, OpenROAD flow |
 | Mask logic, routed violations | 0 | 0 | | routed, OpenROAD flow |
 
-The project's own rows hold the design review's cases and the blocks' budgets:
+The project's own rows hold the design review's cases, the drawn pixel's size and the blocks'
+budgets:
 
 | figure | limit | result | worst point | source |
 |---|---|---|---|---|
-| Photon in the reset before the trip, to its OUT edge | 3 ns or less | 1.70 ns | ss_cold, 85 C | extracted leaves |
-| Avalanche charge of that photon | 6 pC or less | 4.25 pC | ss_cold, -20 C | extracted leaves |
-| The same at VDD 1.08 V, VDDH 3.63 V | 3 ns, 6 pC | 1.48 ns, 4.67 pC | ss, 85 C and -20 C | extracted leaves |
-| The same at VDD 1.32 V, VDDH 2.97 V | 3 ns, 6 pC | 1.02 ns, 3.18 pC | ff, 85 C | extracted leaves |
-| VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point | extracted leaves |
-| VDDH current while VDD is absent | 10 uA or less | 0.026 uA | ff_hot, -20 C | extracted leaves |
-| Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C | extracted leaves |
-| OUT edges while the supplies ramp over 1 us with GATE held high | 0 | 0 | every corner | extracted leaves |
-| Synthesised mask logic on the pixel: masked silent, unmasked counting, mask set in a hold | 0 errors | 0 | every corner | extracted leaves, kit cells from their SPICE |
-| Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted leaves |
-| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.66 ns | ss, 85 C | extracted leaves |
-| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.17 ns | ss, 85 C | extracted leaves |
-| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 7.91 ns | ss, 85 C | extracted leaves |
-| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.77, 1.84, 4.37 ns | ff, 85 C | extracted leaves |
-| Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted leaves |
-| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.46, 3.23, 8.03 ns | ss_cold, 85 C | extracted leaves |
+| Pixel width along the SPAD line | 60 um or less | 50.4 um (area 3164 um2) | | layout |
+| Detection delay of the drawn pixel alone (`signoff/aqc_pixel.toml`) | 1.5 ns or less | 0.41 ns | ss_cold, 27 C | extracted |
+| Photon in the reset before the trip, to its OUT edge | 3 ns or less | 1.74 ns | ss_cold, 85 C | extracted |
+| Avalanche charge of that photon | 6 pC or less | 4.54 pC | ss_cold, -20 C | extracted |
+| The same at VDD 1.08 V, VDDH 3.63 V | 3 ns, 6 pC | 1.52 ns, 5.04 pC | ss, 85 C and -20 C | extracted |
+| The same at VDD 1.32 V, VDDH 2.97 V | 3 ns, 6 pC | 1.03 ns, 3.26 pC | ff, 85 C | extracted |
+| VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point | extracted |
+| VDDH current while VDD is absent | 10 uA or less | 0.030 uA | ff_hot, -20 C | extracted |
+| Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C | extracted |
+| OUT edges while the supplies ramp over 1 us with GATE held high | 0 | 0 | every corner | extracted |
+| Synthesised mask logic on the pixel: masked silent, unmasked counting, mask set in a hold | 0 errors | 0 | every corner | extracted, kit cells from their SPICE |
+| Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted |
+| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.76 ns | ss, 85 C | extracted |
+| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.23 ns | ss, 85 C | extracted |
+| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.04 ns | ss, 85 C | extracted |
+| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.78, 1.83, 4.39 ns | ff, 85 C | extracted |
+| Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted |
+| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.56, 3.30, 8.13 ns | ss_cold, 85 C | extracted |
 | det: anode step 50% to DET 50% | 0.5 ns or less | 0.33 ns | ss_cold, 27 C | extracted det, schematic seq as its load |
 | switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.13 | ff_hot, 85 C | extracted |
 | timer: START to TEND at V_DT = 1.08 V | 5 ns or less | 4.28 ns | ss_cold, 85 C (also run at ss with bcs passives) | extracted |
-| lshift: A to the quench gate's fall | 0.8 ns or less | 0.70 ns | ss_cold, 85 C | schematic |
-| seq: outputs of a driven state sequence | 0 errors | 0 | every point | schematic |
+| lshift: A to the quench gate's fall | 0.8 ns or less | 0.69 ns | ss_cold, 85 C | extracted |
+| seq: outputs of a driven state sequence | 0 errors | 0 | every point | extracted |
 
-The stretch quench of 1.5 ns is met at the three corners but not at the VDD 1.08 V, VDDH 3.63 V
-crossing (1.66 ns). Two figures are printed with no row. The re-arm lag, from the anode at 125 mV to
-R_H below 0.5 V, is 1.06 ns at worst (`event`, ss_cold, 85 C), and a photon at the restored anode
-plus 0.2 ns is counted within 0.79 ns (`sequence`, ss_cold, -20 C). The block testbenches were also
-run once at the crossings that the specification's ranges allow, outside CI: every block met its
-figures there (`doc/crossings.md`, `make crossings`).
+The stretch quench of 1.5 ns is missed at ss_cold 85 C (1.52 ns) and at the VDD 1.08 V, VDDH
+3.63 V crossing (1.76 ns); it gates nothing. Two figures are printed with no row. The re-arm lag,
+from the anode at 125 mV to R_H below 0.5 V, is 1.17 ns at worst (`event`, ss_cold, 85 C), and a
+photon at the restored anode plus 0.2 ns is counted within 0.91 ns (`sequence`, ss_cold, -20 C).
+The block testbenches were also run once at the crossings that the specification's ranges allow,
+outside CI (`doc/crossings.md`, `make crossings`).
 
 The model (`model/aqc.py`) takes its parameters from block runs that the `model` testbench makes at
 each corner: the detector's trip and delay and its anode load, the timer's current against V_DT,
 the charge that its sink takes and its trigger's delay, and the delays of seq, lshift and switch.
-In the same run it simulates the whole pixel's `event`. The model's dead time at V_DT = 1.08 V is
-within 0.25% of the event's at the three corners, and on a 12-photon train at tt both count 9. The
-jitter estimate is the circuit's own: 0.53 mV rms at SENSE from `.noise`, over SENSE's slope of 5.0
-to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up, which the bench SPAD does not
-model. `make model-record` writes the model at all nine corner and temperature points and its dead
-time against the transistors' at seven V_DT (`doc/data/`, plotted in the datasheet).
+Each block testbench carries the wire loads between the blocks that the extracted top gives in the
+same run. In that run the testbench also simulates the extracted pixel's `event`. The model's
+detection delay is within 0.3% of the pixel's at tt and 6.8% at ss_cold. Its dead time at
+V_DT = 1.08 V is within 1.5% at the three corners, and on a 12-photon train at tt both count 9.
+The jitter estimate is the circuit's own: 0.53 mV to 0.55 mV rms at SENSE from `.noise`, over
+SENSE's slope of 5.0 V/ns to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up,
+which the bench SPAD does not model. `make model-record` writes the model at all nine corner and
+temperature points and its dead time against the transistors' at seven V_DT (`doc/data/`,
+plotted in the datasheet).
 
-`.ci/run` in a fresh clone with an empty HOME took 1719 s (29 minutes) on 8 cores, within CI's
-aim of 30 minutes. Of that, `signoff run signoff/aqc.toml` took 1647 s for its rows and 35 s for its
-faults, and the three analog configurations ran beside it. The machine's load moves these times by
-10% to 20% from run to run, so the margin is small. `sequence` is the largest share. Its maximum
-step could not be raised from 0.1 ns to 0.2 ns, because the run then stopped with 'timestep too small'
-at tt, -20 C, VDDH 2.97 V.
+### The signoff verdict
 
-Each testbench's run time, summed over its runs in that `signoff run signoff/aqc.toml`
-(`python3 tools/bench_times.py build/signoff/aqc/spec`):
+`signoff run` ends each configuration with one line, and only `SIGNOFF PASS` is signed off. It
+covers every check of that configuration: each locked and project row at every corner, temperature
+and supply crossing, the mismatch samples, the planted faults, and for the drawn cells DRC, LVS and
+extraction. `signoff/pending` holds only the project's own key `stretch` (the stretch quench above),
+which no configuration judges, so every configuration ends with `SIGNOFF PASS`. A row that failed
+while its key stood in `signoff/pending` would end the run with `SIGNOFF OPEN` instead, and any
+other failure with `SIGNOFF FAIL`.
+
+### Wiring between the blocks
+
+Before the top was drawn, `cells/aqc_pixel.sp` loaded ten nets with estimated wire capacitance for a
+20 um by 40 um pixel. The drawn pixel is 50.4 um by 62.8 um. The table compares each estimate with
+the extracted top: the whole net, and the net less what the blocks' own extractions already held,
+which is the wiring that the estimate stood for (`make wire-loads`, which runs
+`python3 tools/wire_loads.py` on `signoff extract signoff/aqc_pixel.toml`, 2026-12-21).
+
+| net | estimated (fF) | extracted, whole net (fF) | extracted, between blocks (fF) |
+|---|---|---|---|
+| ANODE | 8 | 4.6 | 0.8 |
+| QN_H | 6 | 6.5 | 1.5 |
+| R_H | 6 | 9.8 | 3.1 |
+| RLATE | 3 | 17.3 | 9.6 |
+| DET | 3 | 14.6 | 7.3 |
+| QOFF | 4 | 4.5 | 2.1 |
+| ROFF | 4 | 15.9 | 6.8 |
+| START | 3 | 8.8 | 4.7 |
+| TEND | 3 | 11.9 | 6.1 |
+| VDT | 5 | 6.7 | 1.9 |
+
+The anode and the switch gates come out below their estimates, because the floorplan keeps the
+detector, the switch and the shifters next to each other. RLATE, DET, ROFF and TEND cross the pixel
+between the anode row and the sequencer, and come out two to three times above theirs. With them the
+detection delay at ss_cold rose from 0.34 ns to 0.41 ns, and every row still holds.
+
+### Run time
+
+One `event` at tt, 27 C, the same 70 ns deck run alone in ngspice on an idle machine, took 7.5 s
+with det, switch and timer extracted, seq and lshift schematic and the wiring estimated, and 10.7 s
+with the whole pixel extracted. Its 342 devices (the schematic has 227) are the main cost: Magic
+extracts each finger of a multi-finger transistor as a device of its own, and the two shifters hold
+208 of them.
+
+`make signoff` on 8 cores took 20.8 minutes (1246 s), with `signoff/aqc.toml` on 6 cores and the six
+analog configurations on the other 2. The summed run time of every configuration's runs and
+faults was 8122 s (`python3 tools/bench_times.py --all build/signoff`), within the 9000 s that
+keeps CI on a machine with 2 cores near 70 minutes. To get there, the start-up testbench runs each
+supply order on a pixel of its own (from 2136 s to 892 s in the first run on the extracted pixel),
+the sequence cases sit 40 ns apart instead of 50 ns, the event, matching and long-hold testbenches
+release GATE at 12 ns and send their photon at 25 ns instead of 20 ns and 40 ns, and `matching`
+steps by up to 0.2 ns (its 50 samples gave the same sigma as with 0.1 ns). No row lost a corner, a
+temperature, a sample or a case. Each testbench's share of that run:
 
 | testbench | runs | summed run time (s) | share |
 |---|---|---|---|
-| sequence | 13 | 4053 | 31% |
-| startup | 9 | 2108 | 16% |
-| event | 43 | 1621 | 13% |
-| matching | 50 | 1512 | 12% |
-| gate_hold | 9 | 759 | 6% |
-| hold_long | 9 | 593 | 5% |
-| train | 1 | 453 | 4% |
-| mask | 3 | 449 | 3% |
-| model | 3 | 400 | 3% |
-| startup_gated | 3 | 265 | 2% |
-| seq | 9 | 236 | 2% |
-| power | 1 | 211 | 2% |
-| flow | 1 | 164 | 1% |
-| lshift | 9 | 100 | 1% |
-| logic | 1 | 1 | 0% |
-| all | 164 | 12923 | 100% |
+| sequence | 13 | 2869 | 35% |
+| startup | 9 | 892 | 11% |
+| event | 43 | 679 | 8% |
+| matching | 50 | 666 | 8% |
+| gate_hold | 9 | 573 | 7% |
+| model | 3 | 356 | 4% |
+| train | 1 | 344 | 4% |
+| mask | 3 | 289 | 4% |
+| startup_gated | 3 | 237 | 3% |
+| hold_long | 9 | 223 | 3% |
+| power | 1 | 168 | 2% |
+| flow | 1 | 101 | 1% |
+| logic and its fault | 2 | 2 | 0% |
+| analog configurations and their faults | 78 | 725 | 9% |
+| all | 225 | 8122 | 100% |
 
 ## Quick start
 
 You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, a Python with the `klayout`
 module in `$PYTHON_EXE` (the layout script loads the kit's PCells through it and installs gdstk from
 PyPI into `build/pylib`), yosys with its built-in `read_slang`, Icarus Verilog, OpenROAD with the
-OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace. `signoff` judges every row; its last line alone says what is signed off,
-and only `SIGNOFF PASS` is. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off command of this workplace.
+`signoff` judges every row; its last line alone says what is signed off, and only `SIGNOFF PASS` is
+(see the verdict above).
 
-Run the main job, one photon through the pixel at the typical corner (it draws the core first):
+Run the main job, one photon through the extracted pixel at the typical corner (it draws the layout
+first):
 
     make event
 
@@ -153,11 +204,42 @@ These targets are run outside CI, and their records are committed:
 |---|---|
 | `make crossings` | each block testbench at the four supply, process and passive crossings, into `doc/crossings.md` |
 | `make model-record` | the model testbench at every corner and temperature and the pixel's dead time at seven V_DT, into `doc/data/model_*.csv` |
-| `make count-rate` | Poisson trains at four photon rates on the transistor pixel at tt, into `doc/data/count_rate.csv` |
+| `make count-rate` | Poisson trains at four photon rates on the transistor pixel at tt, with the model's count on the same photons, into `doc/data/count_rate.csv` |
+| `make slow-ramps` | `startup_gated` with 10 us supply ramps in either order at every corner, -20 C and 85 C, into `doc/slow_ramps.md` |
+| `make wire-loads` | each net's estimated wire load against the extracted top's, printed for the table above |
 | `make datasheet` | the datasheet's curves from those records and one `event` run (matplotlib from PyPI into `build/pyplot`) |
 
 `make flow` runs the mask logic through the OpenROAD flow alone, and `make logic` writes its
 synthesised netlist of kit cells (`build/logic/pixel_ctrl.sp`), which the `mask` testbench includes.
+`make layout` draws every block and the pixel into `build/gds/`, and `make layout-png` redraws the
+pictures in `doc/`.
+
+## Layout
+
+![The drawn pixel](doc/layout_aqc_pixel.png)
+
+The pixel is 50.4 um wide along the SPAD line, within the line's 60 um SPAD pitch, and 62.8 um deep.
+The anode pin (Metal4) sits on the edge that faces the SPAD row. The detector and the switch form the
+first row, with their anodes joined by a 4 um Metal2 strap, away from SENSE, DET and VDT. The two
+shifters abut above the switch, their VDDH wells merged at the seam, so that QN_H and R_H reach
+the switch's gates over about 14 um and 31 um. The sequencer and the timer sit on the column side, where
+GATE, OUT, VCLAMP and VDT leave on Metal4. VSS, VDD and VDDH run across the whole cell as Metal3
+straps, so that pixels abut, and Metal4 trunks on the left join each supply's straps. Each block is
+drawn by its own short script (`layout/det.py` to `layout/aqc_pixel.py`) with the helpers of
+`layout/kit.py`, and the probed inner nets (SENSE, F, H, X, XB and the timer's ramp and trip) carry
+their schematic names as labels.
+
+| cell | size (um) | configuration |
+|---|---|---|
+| det | 12.8 by 12.8 | `signoff/det.toml` |
+| switch | 23.3 by 12.9 | `signoff/switch.toml` |
+| timer | 22.5 by 23.7 | `signoff/timer.toml` |
+| seq | 26.5 by 19.1 | `signoff/seq.toml` |
+| lshift, placed twice | 24.4 by 22.0 | `signoff/lshift.toml` |
+| aqc_pixel | 50.4 by 62.8 | `signoff/aqc_pixel.toml` |
+
+Each configuration gives zero DRC errors in the kit's KLayout deck and an LVS match, and simulates
+its own row on its extraction.
 
 ## Pins
 
@@ -173,8 +255,8 @@ synthesised netlist of kit cells (`build/logic/pixel_ctrl.sp`), which the `mask`
 | VSS | 0 V | ground |
 
 Apply VDDH before the SPAD bias. With the SPAD biased and VDDH absent, the quench PMOS's drain
-junction clamps the anode, at about 1.6 V with the avalanche current through it (`startup`, tt,
-27 C, schematic), and an avalanche cannot quench. The pixel recovers to armed
+junction clamps the anode, at 1.57 V with the avalanche current through it (`startup`, tt,
+27 C, extracted), and an avalanche cannot quench. The pixel recovers to armed
 once VDDH rises (the `startup` testbench runs this case).
 
 ## Operation
@@ -223,20 +305,20 @@ unmasked. The datasheet lists its pins and how to load a mask.
 
 | path | contents |
 |---|---|
-| `cells/` | the blocks det, seq, lshift, switch and timer, and `aqc_pixel.sp`, which joins them with estimated wire loads |
-| `layout/` | the core's layout script (`make layout`, GDS into `build/gds/`) and its pictures (`make layout-png`) |
-| `benches/` | the pixel testbenches, the SPAD bench model, the bench fixture and `measure.py`, which reads each testbench's waveforms and prints its figures |
+| `cells/` | the blocks det, seq, lshift, switch and timer, and `aqc_pixel.sp`, which joins them |
+| `layout/` | one layout script a cell and their shared helpers in `kit.py` (`make layout`, GDS into `build/gds/`), and the pictures' script (`make layout-png`) |
+| `benches/` | the pixel testbenches, the SPAD bench model, the bench fixture, `measure.py`, which reads each testbench's waveforms and prints its figures, and `startup.py`, which runs the start-up testbench's three decks (`benches/startup/`) |
 | `benches/blocks/` | one short testbench a block |
-| `signoff/` | the locked limits, the pixel's configuration with the project's own rows, one analog configuration for each drawn block, and `pending` |
+| `signoff/` | the locked limits, the pixel's configuration with the project's own rows, one analog configuration for each drawn cell and the top, and `pending` |
 | `crossings/` | the configuration of the crossings run (`make crossings`), kept out of `signoff/` because CI runs every configuration there |
 | `tables/` | gm/ID, current density, intrinsic gain and Vth against L, and inverter delays, with their generator (`make tables`) |
 | `model/` | the Python model `aqc.py`, the `model` testbench that feeds it from block runs, and its records (`make model-record`) |
 | `benches/model/` | the decks that the `model` testbench runs |
 | `rtl/` | the mask logic `pixel_ctrl.sv`, its testbenches and its synthesis script (`make logic`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and script (`make flow`) |
-| `curves/` | the configuration of the count-rate record (`make count-rate`), kept out of `signoff/` |
-| `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings and count-rate records' writers, the datasheet's plots and the run-time summary |
-| `doc/` | the datasheet with its curves and records (`doc/data/`), the design review table, the design failures met, the crossings record and the layout pictures |
+| `curves/` | the configurations of the count-rate and slow-ramp records (`make count-rate`, `make slow-ramps`), kept out of `signoff/` |
+| `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings, count-rate and slow-ramp records' writers, the wire-load comparison, the datasheet's plots and the run-time summary |
+| `doc/` | the datasheet with its curves and records (`doc/data/`), the design review table, the design failures met, the crossings and slow-ramp records, and the layout pictures |
 | `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
 
 ## Testbenches
@@ -250,13 +332,14 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `train` | a seeded Poisson train at 25 Mcount/s for 2 us, gated off from 1.2 us to 1.4 us | errors |
 | `sequence` | gate release, photons in hold, in reset early, midway and late before the trip and just after it, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset with a photon gated off, a GATE pulse shorter than the reset, a 0.8 ns GATE pulse 0.3 ns after R_H rises | errors, latency and avalanche charge of photons in the reset before the trip, latency of the re-armed photon |
 | `gate_hold` | a photon before, in and after a 1 us GATE hold | errors, highest SENSE level |
-| `startup` | VDDH first with both shifters forced on and forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
+| `startup` | `benches/startup.py`: three runs, each a pixel of its own: VDDH first with both shifters forced on, the same forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
 | `startup_gated` | each supply first, VDD ramped over 1 us, GATE held high until both are up and then released | OUT edges during the ramps, time to armed after GATE falls |
 | `mask` | the synthesised mask logic (kit standard cells) driving the pixel's GATE: reset, a 1 shifted through, masked, unmasked, the mask set during a hold | errors, GATE delay from the update edge |
-| `model` | `model/bench.py`: block runs of det, timer, seq, lshift and switch, a `.noise` run at SENSE, the whole pixel's event and, at tt, a short photon train, feeding the model | model against transistors on detection delay, jitter estimate, model and event dead time, count loss |
+| `model` | `model/bench.py`: block runs of det, timer, seq, lshift and switch with the extracted top's wire loads, a `.noise` run at SENSE, the extracted pixel's event and, at tt, a short photon train, feeding the model | model against transistors on detection delay, jitter estimate, model and event dead time, count loss |
 | `logic` | `tools/logic_bench.py`: the mask logic's self-checking testbench and its reset test in Icarus | failures, unknown outputs |
 | `flow` | `flow/flow.py`: the mask logic through the kit's OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | setup and hold slack at each corner, routed violations |
-| `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`) | the block's own delays, levels and errors |
+| `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`), in its own configuration | the block's own delays, levels and errors |
+| `detect` | one photon on the drawn pixel, stopped once DET has risen (`signoff/aqc_pixel.toml`) | detection delay |
 
 Each pixel testbench writes its waveforms, and `benches/measure.py` prints the figures. A count error
 is a photon that met an armed pixel (anode below 125 mV, or F set) with no OUT edge within 1.5 ns, an
@@ -266,16 +349,24 @@ way belongs to that avalanche and needs no count of its own.
 
 ## Status
 
-`signoff/pending` lists every row not met and every part not built, and CI prints it. Not built
-yet: the layout of seq, lshift and the top cell, so no figure comes from an extracted whole pixel.
-The stretch quench of 1.5 ns is missed at the VDD 1.08 V, VDDH 3.63 V crossing.
+`signoff/pending` lists every row not met and every part not built, and CI prints it. Every part
+of the specification is built, and every binding and project row is met on the extracted pixel. The
+list holds one row: the stretch quench of 1.5 ns, missed at ss_cold 85 C (1.52 ns) and at the VDD
+1.08 V, VDDH 3.63 V crossing (1.76 ns). The four-pixel group with a shared timer bias, which the
+specification names as later work, is not built.
+
+One record outside CI holds a miss. In the count-rate record's 78 Mphoton/s train (`make
+count-rate`, extracted) a photon met the anode at the start of its reset, just as it fell through
+the diode's breakdown point; the bench SPAD's avalanche state rose to 0.53 without latching, and the
+pixel gave no count. The measurement takes a state above 0.5 as an avalanche, so it lists one count
+error there (`doc/datasheet.md`, Count rate).
 
 Four faults are planted, each a patch applied to a copy of the project, and `signoff run` must
 catch each one:
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/lshift_narrow_pulldown.patch` | the shifter's pull-down XM6 at 0.62 um instead of 6.2 um | row lshift_quench_edge (`signoff/aqc.toml`) |
+| `tests/faults/lshift_narrow_pulldown.patch` | the shifter's pull-down XM6 entered and drawn at 0.62 um instead of 6.2 um | row lshift_quench_edge (`signoff/lshift.toml`) |
 | `tests/faults/timer_mim_double_area.patch` | the timer's MIM entered and drawn at twice its length, which moves the model's dead time | row timer_short (`signoff/timer.toml`) |
 | `tests/faults/layout_timer.patch` | the Via1 onto the minimum-current device's drain left out of the timer's layout | LVS (`signoff/timer.toml`) |
 | `tests/faults/logic_mask_while_shifting.patch` | the mask loads from the chain on every SCLK, not only on update | row logic_bench (`signoff/aqc.toml`) |

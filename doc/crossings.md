@@ -15,44 +15,44 @@ Each block testbench in benches/blocks/ is run once at each corner below, outsid
 
 ### det
 
-Cells: det (extracted layout), seq (schematic).
+Cells: det (extracted layout), seq (extracted layout).
 
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| delay_ns | 0.2951 | 0.208 | 0.3236 | 0.1826 |
-| rise_ns | 0.2527 | 0.1774 | 0.2911 | 0.1432 |
-| fall_ns | 0.2341 | 0.2039 | 0.3278 | 0.1529 |
+| delay_ns | 0.3161 | 0.2272 | 0.3586 | 0.1955 |
+| rise_ns | 0.2736 | 0.1966 | 0.3261 | 0.1561 |
+| fall_ns | 0.2459 | 0.2165 | 0.3462 | 0.1611 |
 | trip_v | 0.4874 | 0.3623 | 0.3842 | 0.4536 |
 | anode_trip_v | 0.4876 | 0.3624 | 0.3844 | 0.4538 |
 | sense_max_v | 0.8486 | 1.036 | 0.9291 | 0.9627 |
-| run time (s) | 8 | 7 | 6 | 8 |
+| run time (s) | 4 | 4 | 4 | 4 |
 
 ### lshift
 
-Cells: lshift (schematic).
+Cells: lshift (extracted layout).
 
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| y_rise_ns | 0.3934 | 0.4459 | 0.6264 | 0.2915 |
-| yb_fall_ns | 0.4456 | 0.5013 | 0.7025 | 0.3297 |
-| off_fall_ns | 0.2383 | 0.2305 | 0.36 | 0.1661 |
-| y_fall_ns | 0.3672 | 0.4247 | 0.5835 | 0.2732 |
-| yb_rise_ns | 0.2938 | 0.3507 | 0.4777 | 0.2228 |
-| off_rise_ns | 0.6164 | 0.6906 | 0.9976 | 0.4456 |
-| run time (s) | 7 | 8 | 9 | 9 |
+| y_rise_ns | 0.3876 | 0.4373 | 0.6281 | 0.2822 |
+| yb_fall_ns | 0.4348 | 0.484 | 0.6962 | 0.3147 |
+| off_fall_ns | 0.2381 | 0.2293 | 0.3676 | 0.1626 |
+| y_fall_ns | 0.3577 | 0.4094 | 0.5781 | 0.2612 |
+| yb_rise_ns | 0.2934 | 0.3453 | 0.484 | 0.218 |
+| off_rise_ns | 0.6309 | 0.6972 | 1.028 | 0.4499 |
+| run time (s) | 9 | 7 | 9 | 10 |
 
 ### seq
 
-Cells: seq (schematic).
+Cells: seq (extracted layout).
 
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 |
-| det_to_q_ns | 0.2856 | 0.2936 | 0.4563 | 0.1975 |
-| det_to_out_ns | 0.2427 | 0.2485 | 0.3884 | 0.1666 |
-| abort_ns | 0.2517 | 0.2763 | 0.4222 | 0.1815 |
-| tend_to_r_ns | 0.4394 | 0.4598 | 0.7298 | 0.3064 |
-| run time (s) | 19 | 21 | 17 | 19 |
+| det_to_q_ns | 0.3116 | 0.3159 | 0.5125 | 0.2099 |
+| det_to_out_ns | 0.2381 | 0.2428 | 0.3955 | 0.1597 |
+| abort_ns | 0.2311 | 0.253 | 0.3954 | 0.1635 |
+| tend_to_r_ns | 0.4041 | 0.4223 | 0.6812 | 0.278 |
+| run time (s) | 18 | 15 | 11 | 13 |
 
 ### switch
 
@@ -66,7 +66,7 @@ Cells: switch (extracted layout).
 | trip_ns | 0.4205 | 0.4261 | 0.541 | 0.3274 |
 | rlate_ns | 1.081 | 0.9656 | 1.285 | 0.8067 |
 | rlate_margin | 2.571 | 2.266 | 2.376 | 2.464 |
-| run time (s) | 3 | 3 | 3 | 3 |
+| run time (s) | 2 | 1 | 2 | 2 |
 
 ### timer
 
@@ -81,7 +81,7 @@ Cells: timer (extracted layout).
 | ramp_0v29_ns | 122 | 18.59 | 47.07 | 37.87 |
 | delay_1v08_ns | 2.561 | 2.848 | 3.929 | 1.947 |
 | ramp_1v08_ns | 0.8472 | 0.7241 | 1.131 | 0.6018 |
-| run time (s) | 9 | 9 | 11 | 9 |
+| run time (s) | 6 | 8 | 6 | 7 |
 
 ## Rows
 
@@ -89,9 +89,9 @@ The rows of crossings/crossings.toml, as signoff judged them.
 
 | row | figure | result |
 |---|---|---|
-| det_delay | det.delay_ns | met on the schematic: 0.3235526 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.18264 to 0.32355 |
-| det_sense_level | det.sense_max_v | met on the schematic: 1.03653 V (at most 1.32) at ff_hot_low; 4 values from 0.84864 to 1.0365 |
-| lshift_quench_edge | lshift.yb_fall_ns | met on the schematic: 0.7024926 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.32967 to 0.70249 |
+| det_delay | det.delay_ns | met: 0.3585671 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.19554 to 0.35857 |
+| det_sense_level | det.sense_max_v | met: 1.03653 V (at most 1.32) at ff_hot_low; 4 values from 0.84864 to 1.0365 |
+| lshift_quench_edge | lshift.yb_fall_ns | met: 0.6961991 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.31468 to 0.6962 |
 | switch_replica_margin | switch.rlate_margin | met: 2.266297 (at least 1.7) at ff_hot_low; 4 values from 2.2663 to 2.5714 |
 | timer_short | timer.delay_1v08_ns | met: 3.929427 ns (at most 5) at ss_bcs_hot; 4 values from 1.9468 to 3.9294 |
 | timer_hold_long | timer.delay_0v_ns | met: 163.2817 ns (at least 100) at ff_wcs_cold; 4 values from 163.28 to 379.05 |

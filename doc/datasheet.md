@@ -7,9 +7,9 @@ resets the anode to ground. Each detection gives one rising edge on OUT. A mask 
 configuration chain turns a noisy pixel off.
 
 Every figure below names the testbench that made it and whether it comes from the model, the
-schematic or the extracted layout. "Extracted leaves" means that det, switch and timer are simulated
-from their extracted layouts (capacitance only), while seq, lshift and the mask logic are schematic
-and the wiring between blocks is estimated. No figure comes from an extracted whole pixel yet.
+schematic or the extracted layout. "Extracted" means that the testbench simulated Magic's flat
+extraction of the whole drawn pixel (capacitance only), with the wiring between its blocks. The
+mask logic is simulated from the kit cells' SPICE.
 
 ## Pins
 
@@ -66,23 +66,27 @@ quench at VDDH, the diode sits at least 0.47 V below breakdown at VDDH 2.97 V.
 
 GATE must stay high until both supplies are up. With GATE low, OUT rises while VDD ramps through its
 middle: with either supply first and VDD ramped over 1 us at tt, each pixel gave one OUT edge with no
-photon (`startup_gated` with GATE tied low, schematic seq and lshift, extracted leaves). With GATE
-held high through ramps of about 1 us, no OUT edge appears at any of the three corners, and the
-pixel is armed 1.8 ns to 3.1 ns after GATE falls (`startup_gated`, row startup_gated, extracted
-leaves).
+photon as VDD passed half its level (`startup_gated` with GATE tied low at tt, extracted, a run
+outside CI). With GATE held high through ramps of about 1 us, no OUT edge appears at any of the
+three corners, and the pixel is armed 1.9 ns to 3.4 ns after GATE falls (`startup_gated`, row
+startup_gated, extracted). With both supplies ramped over 10 us in either order, at every corner at
+-20 C and 85 C, no OUT edge appears either, and the pixel is armed 1.6 ns to 3.6 ns after GATE falls
+(`make slow-ramps`, `doc/slow_ramps.md`, extracted).
 
 Apply VDDH before the SPAD bias. With the SPAD biased and VDDH absent, the quench PMOS's drain
-junction clamps the anode at about 1.6 V with the avalanche current through it, and an avalanche
-cannot be quenched. The pixel recovers to armed once VDDH rises (`startup`, tt).
+junction clamps the anode at 1.57 V with the avalanche current through it (`startup`, tt, 27 C,
+extracted), and an avalanche cannot be quenched. The pixel recovers to armed once VDDH rises
+(`startup`, tt).
 
 The testbenches raise the SPAD bias in 5 ns together with VDDH, and the junction couples that edge
-into the anode, which overshoots VDDH for about 2 ns (to 3.93 V at ss_cold with VDDH 2.97 V, and
-3.95 V at ff_hot, in `mask`). Ramp the bias over 1 us or more once VDDH is up. The coupled current
-is then about 3 uA, which the quench PMOS holds at VDDH (an estimate from 0.25 pF times 12.5 V over
+into the anode, which overshoots VDDH for about 4 ns (to 4.05 V at ss_cold with VDDH 2.97 V, and
+3.95 V at ff_hot, in `mask`, extracted). Ramp the bias over 1 us or more once VDDH is up. The
+coupled current is then about 3 uA, which the quench PMOS holds at VDDH (an estimate from 0.25 pF times 12.5 V over
 1 us, not simulated).
 
 With GATE low during the ramps, the pixel still ends armed within 569 ns of the second supply at
-V_DT = 0 V, either supply first (`startup`), but OUT can give edges with no photon meanwhile.
+V_DT = 0 V, either supply first (`startup`, extracted, 515 ns at ss_cold -20 C), but OUT can give
+edges with no photon meanwhile.
 
 ## Operation
 
@@ -94,7 +98,7 @@ off, and once its gate is sensed at VDDH the reset NMOS pulls the anode to groun
 as soon as the detector sees the anode restored, and the next avalanche is counted at once.
 
 An avalanche that starts in the reset before the anode has passed the detector's trip is counted
-and quenched within 1.70 ns, with at most 4.67 pC through the diode (`sequence`). A replica of the
+and quenched within 1.74 ns, with at most 5.04 pC through the diode (`sequence`, extracted). A replica of the
 reset path ends such a reset early, with a delay that tracks both supplies.
 
 GATE high holds the anode at VDDH, and nothing is counted. Releasing GATE runs a reset, and the
@@ -108,24 +112,25 @@ figure is from `signoff run signoff/aqc.toml`.
 
 | parameter | condition | min | typ (tt, 27 C) | max | unit | testbench | source |
 |---|---|---|---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | | 0.185 | 0.243 | 0.341 | ns | `event` | extracted leaves |
-| Quench, DET 50% to anode within 10% of VDDH | | 0.77 | 1.04 | 1.43 | ns | `event` | extracted leaves |
-| Quench at the supply crossings | VDD 1.08 V, VDDH 3.63 V | | | 1.66 | ns | `event` | extracted leaves |
-| Reset, TEND 50% to anode below 125 mV | | 1.51 | 2.13 | 3.21 | ns | `event` | extracted leaves |
-| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.48 | 5.10 | 7.95 | ns | `event` | extracted leaves |
-| Dead time | V_DT = 0 V | 137 | | 580 | ns | `hold_long` | extracted leaves |
-| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.06 | | % | `matching` | extracted leaves |
-| Re-arm lag, anode at 125 mV to R_H below 0.5 V | | | 0.66 | 1.06 | ns | `event` | extracted leaves |
-| Photon in the reset before the trip, to its OUT edge | | 0.74 | | 1.70 | ns | `sequence` | extracted leaves |
-| Avalanche charge of that photon | | 3.13 | | 4.67 | pC | `sequence` | extracted leaves |
-| VDDH charge per event with both switches on | | | 0 | 0 | pC | `event` | extracted leaves |
-| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 34.2 | | uA | `power` | extracted leaves |
-| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 115 | | 569 | ns | `startup` | extracted leaves |
-| VDDH current while VDD is absent | | 0.019 | | 0.026 | uA | `startup` | extracted leaves |
-| Highest SENSE level | 1 us GATE hold included | | | 1.11 | V | `gate_hold` | extracted leaves |
-| Mask update SCLK edge to the pixel's GATE pin | | 0.20 | 0.28 | 0.44 | ns | `mask` | extracted leaves, kit cells |
-| Jitter, circuit only, rms | estimate from `.noise` | 0.095 | 0.097 | 0.106 | ps | `model` | model |
-| Model against transistors, detection delay | | 0.10 | 0.10 | 0.70 | % | `model` | model, extracted leaves |
+| Detection delay, avalanche 50% to DET 50% | | 0.217 | 0.292 | 0.407 | ns | `event` | extracted |
+| Quench, DET 50% to anode within 10% of VDDH | | 0.79 | 1.09 | 1.52 | ns | `event` | extracted |
+| Quench at the supply crossings | VDD 1.08 V, VDDH 3.63 V | | | 1.76 | ns | `event` | extracted |
+| Reset, TEND 50% to anode below 125 mV | | 1.51 | 2.14 | 3.26 | ns | `event` | extracted |
+| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.51 | 5.16 | 8.07 | ns | `event` | extracted |
+| Dead time | V_DT = 0 V | 138 | 255 | 581 | ns | `hold_long` | extracted |
+| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.25 | | % | `matching` | extracted |
+| Re-arm lag, anode at 125 mV to R_H below 0.5 V | | 0.47 | 0.72 | 1.17 | ns | `event` | extracted |
+| Photon in the reset before the trip, to its OUT edge | | 0.75 | 1.10 | 1.74 | ns | `sequence` | extracted |
+| Avalanche charge of that photon | | 3.33 | 3.92 | 4.54 | pC | `sequence` | extracted |
+| The same at VDD 1.08 V, VDDH 3.63 V | | | | 1.52, 5.04 | ns, pC | `sequence` | extracted |
+| VDDH charge per event with both switches on | | | 0 | 0 | pC | `event` | extracted |
+| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 35.2 | | uA | `power` | extracted |
+| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 110 | 219 | 515 | ns | `startup` | extracted |
+| VDDH current while VDD is absent | | 0.022 | 0.026 | 0.030 | uA | `startup` | extracted |
+| Highest SENSE level | 1 us GATE hold included | 0.89 | 1.00 | 1.11 | V | `gate_hold` | extracted |
+| Mask update SCLK edge to the pixel's GATE pin | | 0.22 | 0.30 | 0.48 | ns | `mask` | extracted, kit cells |
+| Jitter, circuit only, rms | estimate from `.noise` | 0.094 | 0.097 | 0.105 | ps | `model` | model |
+| Model against transistors, detection delay | | 0.33 | 0.33 | 6.8 | % | `model` | model, extracted |
 | Mask logic setup slack at 50 MHz, 5% derate | slow Liberty | 0.155 | | | ns | `flow` | routed |
 | Mask logic hold slack, 5% derate | fast Liberty | 0.201 | | | ns | `flow` | routed |
 
@@ -141,29 +146,30 @@ timer's starving NMOS, which is in weak inversion over most of the range, so the
 steeply with V_DT between 0.2 V and 0.4 V and spreads over process and temperature. The curves are
 the model (`model/aqc.py`) with its parameters from block runs at each corner and temperature, and
 the points are the transistor pixel's one-photon runs (`hold_long` at each V_DT, `event` at
-1.08 V), both on extracted leaves (`make model-record`, `doc/data/model_dead_time.csv`). The model
-is within 1.2% of the transistors at 0 V, 0.2 V and 1.08 V, within 3.1% from 0.3 V to 0.5 V, and
-within 5.3% at 0.7 V.
+1.08 V). Both are extracted: each block run simulates the block's own layout with the wire loads of
+the extracted top, and the pixel runs are the flat extraction of the whole pixel (`make
+model-record`, `doc/data/model_dead_time.csv`). The model is within 1.5% of the transistors at 0 V,
+0.2 V and 1.08 V, within 2.5% from 0.3 V to 0.5 V, and within 4.4% at 0.7 V.
 
 V_DT cannot be set from one number for every chip. To set a dead time, take the V_DT that the
 model gives at your corner and temperature, and trim it on the part. The model's V_DT for 20, 50
-and 100 ns (`doc/data/model_corners.csv`):
+and 100 ns (`make model-record`, `doc/data/model_corners.csv`, extracted):
 
 | corner | temperature (C) | 20 ns | 50 ns | 100 ns |
 |---|---|---|---|---|
 | tt | -20 | 0.412 V | 0.319 V | 0.268 V |
 | tt | 27 | 0.404 V | 0.297 V | 0.236 V |
 | tt | 85 | 0.393 V | 0.265 V | 0.192 V |
-| ss_cold | -20 | 0.478 V | 0.374 V | 0.324 V |
-| ss_cold | 27 | 0.476 V | 0.354 V | 0.295 V |
-| ss_cold | 85 | 0.468 V | 0.324 V | 0.254 V |
+| ss_cold | -20 | 0.479 V | 0.374 V | 0.324 V |
+| ss_cold | 27 | 0.477 V | 0.354 V | 0.295 V |
+| ss_cold | 85 | 0.469 V | 0.324 V | 0.254 V |
 | ff_hot | -20 | 0.352 V | 0.263 V | 0.198 V |
 | ff_hot | 27 | 0.342 V | 0.238 V | 0.162 V |
 | ff_hot | 85 | 0.326 V | 0.202 V | 0.111 V |
 
-At V_DT = 0 V a minimum current alone sets the hold, and the dead time is 137 ns or more at every
-point. The mismatch of the dead time at 50 ns is 1.06% sigma over mean at tt (`matching`, 50
-samples), so pixels of one chip share one V_DT.
+At V_DT = 0 V a minimum current alone sets the hold, and the dead time is at least 137.6 ns at every
+point (`hold_long`, extracted). The dead time's mismatch at 50 ns (`matching`, in the
+Characteristics) is small enough that the pixels of one chip share one V_DT.
 
 ## Count rate
 
@@ -172,29 +178,63 @@ samples), so pixels of one chip share one V_DT.
 The pixel is non-paralysable: a photon in the dead time is lost, and the next photon after it is
 counted. The count rate m at a photon rate n is m = n / (1 + n tau), where tau is the time from a
 photon to the moment when a new avalanche would hold and be counted. At V_DT = 0.401 V (20 ns dead
-time at tt) the model gives tau = 20.2 ns (`doc/data/model_curve.csv`). The points are seeded
-Poisson trains of 1 us on the transistor pixel at tt (`make count-rate`, `doc/data/count_rate.csv`),
-each with no count error. They lie up to 12% above the model's curve. A 1 us train holds only 19
-to 171 photons, so each point is a single draw with a spread of that order. On the `model`
-testbench's own short train at tt, the model counts what the transistors count (9 of 12 photons).
+time at tt) the model gives tau = 20.3 ns (`make model-record`, `doc/data/model_curve.csv`,
+extracted).
+
+The circles are seeded Poisson trains of 1 us on the transistor pixel at tt, 27 C, and the crosses
+are the model's counter (`train_counts` in `model/aqc.py`, with tau above) on the same photon times
+(`make count-rate`, `doc/data/count_rate.csv`, extracted). A 1 us train holds only 19 to 171
+photons, so a train can lie well off the mean curve. The trains lie up to 9.4% above it, and the
+model on the same photons lies there too. The model and the transistors differ by one count per
+train at most, and on the `model` testbench's own short train at tt they count the same (9 of 12
+photons at -20 C, 27 C and 85 C, extracted).
+
+| photon rate (Mphoton/s) | photons | transistor counts | count errors | model counts |
+|---|---|---|---|---|
+| 19 | 19 | 15 | 0 | 15 |
+| 46 | 46 | 24 | 0 | 24 |
+| 78 | 78 | 33 | 1 | 33 |
+| 171 | 171 | 40 | 0 | 39 |
+
+The counters diverge at a photon that arrives late in the model's tau. In the 171 Mphoton/s train a
+photon 20.10 ns after the last counted one found the anode at 1.06 V in its reset and was counted,
+and in the 78 Mphoton/s train one 20.25 ns after found it at 0.30 V and was counted too. In these
+trains the anode falls through 2.45 V, below which an avalanche holds, 19.9 ns to 20.0 ns after a
+photon that found the pixel armed, and the bench photon's pulse can still start an avalanche about
+0.1 ns after its edge. The transistors' tau is therefore about 19.8 ns to 19.9 ns, 0.4 ns to 0.5 ns
+shorter than the model's. Most of that is the model's dead time at V_DT = 0.4 V, 1.5% long against
+the transistors' one-photon run (`doc/data/model_dead_time.csv`). After such a photon the two
+counters take different photons for a while.
+
+The count error in the 78 Mphoton/s train is a photon at 989.76 ns, 19.76 ns after the last counted
+one, which met the anode at 3.3 V at the start of its reset. The anode passed 2.45 V only as the
+photon's pulse ended, so the bench SPAD's avalanche state rose to 0.53 and fell back without
+holding, and the anode went on to ground with no avalanche and no count. The testbench's measure
+takes an avalanche state above 0.5 as an avalanche in the reset and reports the photon as missed.
 
 ## One event
 
 ![One event at tt](datasheet_event.png)
 
-One photon at 40 ns with V_DT = 1.08 V at tt, 27 C (`event`, extracted leaves). The anode rises
-through the trip, DET follows, the quench gate QN_H falls and the anode goes to VDDH. At the timer's
-end (TEND), QN_H returns to VDDH, the reset gate R_H rises, the anode falls to ground, and R_H falls
-again as soon as DET falls.
+One photon at 25 ns with V_DT = 1.08 V at tt, 27 C, after GATE has released the pixel at 12 ns
+(`event`, extracted, `make datasheet`). The anode rises through the trip, DET follows, the quench
+gate QN_H falls and the anode goes to VDDH. At the timer's end (TEND), QN_H returns to VDDH, the
+reset gate R_H rises, the anode falls to ground, and R_H falls again as soon as DET falls. DET dips
+to 1.12 V while QN_H returns, far above its switching point.
 
 ## Layout
 
-![det](layout_det.png) ![switch](layout_switch.png) ![timer](layout_timer.png)
+![The drawn pixel](layout_aqc_pixel.png)
 
-The core is drawn: det (12.8 um by 12.8 um), switch (23.3 um by 12.9 um) and timer (22.5 um by
-23.7 um), with zero DRC errors in the kit's KLayout deck and an LVS match in `signoff run` on
-`signoff/det.toml`, `switch.toml` and `timer.toml`. The sequencer, the level shifters and the top
-cell are not drawn yet.
+The whole front end is drawn from the kit's PCells: the pixel is 50.4 um wide along the SPAD line,
+within the line's 60 um SPAD pitch, and 62.8 um deep (3164 um2). The anode pin faces the SPAD row,
+VSS, VDD and VDDH run across the cell as Metal3 straps so that pixels abut, and GATE, OUT, VCLAMP
+and VDT leave on the column side. The pixel and each of its blocks (det, switch, timer, seq and
+lshift, placed twice) give zero DRC errors in the kit's KLayout deck and an LVS match in
+`signoff run` on their own configurations in `signoff/`.
+
+![det](layout_det.png) ![switch](layout_switch.png) ![timer](layout_timer.png)
+![seq](layout_seq.png) ![lshift](layout_lshift.png)
 
 ## Changes from the 0.35 um design
 
@@ -205,7 +245,7 @@ Avalanche Diode Line Sensor* (diploma thesis, TU Wien, 2022, section 2.4). These
 |---|---|
 | The anode swings 3.3 V instead of 9.9 V, and the diode's bias sits below breakdown by VDDH less the excess bias. | sg13_hv MOS takes 3.3 V (3.63 V at the top of its range); there is no 5 V device for a 9.9 V swing. |
 | The quench and reset switches are sg13_hv FETs, with no bipolar device on the quench path. | npn13G2 breaks down near 1.6 V, below the anode swing. The 0.35 um design also returned to FETs after trying bipolar variants (section 2.4.1), for their current and their breakdown risk. |
-| An sg13_hv series NMOS clamp and a skewed sg13_lv inverter detect the avalanche, in place of a biased two-stage differential amplifier with a reference voltage. | The clamp keeps SENSE within the 1.2 V device's rating whatever the anode does. The inverter draws no bias current and needs no reference, and its trip near 0.42 V on SENSE gives a 0.34 ns detection delay at worst. |
+| An sg13_hv series NMOS clamp and a skewed sg13_lv inverter detect the avalanche, in place of a biased two-stage differential amplifier with a reference voltage. | The clamp keeps SENSE within the 1.2 V device's rating whatever the anode does. The inverter draws no bias current and needs no reference, and its trip near 0.42 V on SENSE gives a 0.41 ns detection delay at worst (extracted). |
 | One V_DT pin sets the dead time, in place of V_DE, V_DT, V_RT and an optional external R_DE. | A current-starved timer sets the hold, and the reset is ended by the anode itself, so only the hold needs a control. Fewer analog pins suit a line of pixels. |
 | Break-before-make by sensing, in place of a current-starved delay between the quench and reset pulses (block E in section 2.4). | Each level shifter reports its switch off (gate sensed past threshold), and the other switch waits for it, at any corner and supply. A fixed delay would have to cover the slowest corner and waste time at the fastest. |
 | The reset ends on the anode, with a re-arm flag, instead of lasting a set time. | The pixel is armed as soon as the anode is restored, and an avalanche in the reset after the trip is counted at once. |
@@ -214,6 +254,6 @@ Avalanche Diode Line Sensor* (diploma thesis, TU Wien, 2022, section 2.4). These
 
 ## Not covered yet
 
-The sequencer, the level shifters and the top cell are not drawn, so no figure includes the top
-level's own wiring. The stretch quench of 1.5 ns is missed at VDD 1.08 V with VDDH 3.63 V
-(1.66 ns at ss, 85 C). `signoff/pending` lists every open item.
+The stretch quench of 1.5 ns is missed at ss_cold 85 C (1.52 ns) and at VDD 1.08 V with VDDH 3.63 V
+(1.76 ns at ss, 85 C), both extracted; it gates nothing. The four-pixel group with a shared timer
+bias is not built. `signoff/pending` lists every open item.

@@ -103,6 +103,21 @@ after the anode's 125 mV point, and the reset tail and the shifter added the res
 and R falls from the F set itself (1.07 ns). The anode is within 45 mV of ground when R_H passes
 0.5 V at every point.
 
+**The drawn sequencer missed its own testbench at ss_cold** (START at 60.2 ns and R at 83 ns wrong,
+at every temperature, extracted). The schematic had only 33 ps and 20 ps to spare there, and the
+wiring added 91 ps from RLATE to START and 212 ps from TEND to R. The TEND-to-R chain and START were
+placed in one row, which cut QIB from 9.1 fF to 4.4 fF and CLEARB from 4.8 fF to 2.3 fF, and M9,
+M41, M46, M49, M50 and M78 were widened. The testbench now gives 0 errors with 37 ps and 50 ps to
+spare at ss_cold.
+
+**OUT crossed its count level while the supplies came up in the mask testbench** (ss_cold, on the
+extracted pixel). With the fixture's 2 ns ramp every node of the sequencer sits near mid-supply
+until VDD passes about two thresholds, and OUT reached 0.55 V against the 0.54 V count level just
+as GATE cleared H. It reached 0.51 V before the sequencer was drawn, and the wider HN pull-down (M78)
+and the wiring raised it. XM83 now pulls OUT down while GATE is high, so a gated pixel's OUT stays low
+in any transient, power-up included: OUT now peaks at 0.38 V during that ramp (`mask`, ss_cold,
+extracted).
+
 ## Layout
 
 **Only the first PCell of a block reached the GDS.** KLayout writes only the PCell variants that are
@@ -133,6 +148,24 @@ passed as integers.
 **The timer's enable and reset devices were drawn with two fingers.** LVS passed, because it merges
 fingers, but the schematic has one finger each and the junction areas differ. They are single
 fingers again, and the lower logic row is 3.5 um taller.
+
+**The two shifters, placed 0.6 um apart, broke NW.b and TGO.e.** Each shifter carries its VDDH
+well and its thick oxide to both side edges. The two now abut, so the wells and the thick oxide
+merge at the seam.
+
+**Via stacks onto the blocks' wires broke M1.b and M2.b.** The lowest pad of a stack was the 0.38 um
+square that an isolated pad needs for its area. That is wider than the 0.26 um to 0.29 um wires it
+lands on, and it came within 0.18 um of the timer's next wire. The lowest pad is now a 0.29 um via
+landing, and only the pads above it take the isolated size.
+
+**Strap vias beyond the shifters' rails broke M1.d.** The search for free places on each strap ran
+over the whole width of the pixel, past the end of the rails under it, and left lone Metal1 pads. It
+now runs only over the blocks whose rails lie under the strap.
+
+**A layout build failed by chance in a fresh clone** ('the fault's build failed', bondpad_code_pre.py
+not found, `signoff/timer.toml`). The kit's PCell library writes some of its modules under fixed
+names in the temp directory and deletes them after loading, and signoff builds the layout of each
+fault beside the others. Every layout script now runs with a temp directory of its own.
 
 ## Testbenches
 
@@ -178,6 +211,31 @@ vntol and abstol, one of the nine corner points or another stopped, at a point t
 change of method, tolerance or step limit (the kit's MOS models in ngspice often stop this way). With
 trap, vntol 10 uV and abstol 10 pA, all nine ran; the testbench's figures are hundreds of
 nanoseconds and tens of nanoamperes.
+
+**Every probe of an inner net failed on the extracted pixel** ('no column v(xdut.xseq.f)'). signoff
+rewrites a probe of the flat extraction to the flat name, v(xdut.xseq_f), and the waveform file
+carries that name. `measure.py` now reads either form, and the model's own decks name the flat nets.
+
+**The start-up testbench stopped again at ff_hot -20 C on the extracted pixel** ('timestep too small'
+at wrong_vddh, 433 ns, just after the VDDH-first pixel's VDD ramp). With a 0.4 ns step limit in
+place of 0.5 ns it ran at all nine points. The supply edges also moved 100 ns earlier, which leaves
+the VDDH-absent current 150 ns to settle and the slowest pixel 470 ns to spare.
+
+**Larger steps stopped the pixel testbenches at a supply node.** To save run time, the sequence
+testbench was tried with a 0.2 ns or 0.5 ns step limit, with reltol 1e-3, and with trtol 10 or 20.
+Each stopped with 'timestep too small' at node vdd or wrong_vddh at some point (at tt, at ff_hot -20 C
+with VDDH 2.97 V, in the model's photon train, and in hold_long and gate_hold at ff_hot 85 C), always
+at a regenerative edge after a long step. A supply through 1 mohm ran where 0.2 ohm and 2 ohm did
+not, and the kit's MIM model is not the cause (plain capacitors stopped too). The testbenches keep
+their 0.1 ns and 0.2 ns limits with reltol 1e-4 and the default trtol, except `matching`, which ran
+all 50 samples with 0.2 ns and the same sigma as with 0.1 ns.
+
+**A supply ramp of 10 us was reported to stop a pixel run at node vdd (ss_cold -20 C, gear).**
+`startup_gated` with 10 us ramps runs at every corner and both temperature ends in either order
+(`doc/slow_ramps.md`). The stop was met only in a copy with a 1 ns step limit, at 20.23 us, node
+vddh, as the timer's Schmitt trigger tripped: the step control had accepted a 0.49 ns step into the
+regenerative edge. trtol=1 or a 0.1 ns step limit ran it, and both testbenches that ramp the
+supplies carry trtol=1.
 
 ## Mask logic and its flow
 
@@ -252,3 +310,13 @@ this MIM in w must move that strip too.
 configurations ran side by side under `make -j`. The flow script inherited make's jobserver and its
 -j and -k, and the stock flow's Makefile is not safe in parallel. `flow/flow.py` now clears MAKEFLAGS
 and runs the flow with -j1.
+
+**The model's detection delay moved from 0.7% to 6.9% from the transistors' (ss_cold) on the
+extracted pixel.** The model's block testbenches carried the estimated wire loads (8 fF on the
+anode, 3 fF on DET), while the drawn DET route climbs about 60 um to the sequencer (7.3 fF between
+the blocks) and the anode joint is 4 um long (0.8 fF). The model testbench also ran its own event on
+the schematic top beside the extracted blocks. It now lists the top among its cells, so its netlist
+holds both the extracted blocks and the flat pixel, and it takes every wire load between the blocks
+from that flat pixel. The error left at ss_cold (against 0.4% at tt) was not traced further. The
+model lumps DET's wiring to ground, while the extraction couples a third of it to TEND and the
+sequencer's own nets.
