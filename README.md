@@ -155,7 +155,9 @@ extracts each finger of a multi-finger transistor as a device of its own, and th
 `make signoff` on 8 cores took 20.8 minutes (1246 s), with `signoff/aqc.toml` on 6 cores and the six
 analog configurations on the other 2. The summed run time of every configuration's runs and
 faults was 8122 s (`python3 tools/bench_times.py --all build/signoff`), within the 9000 s that
-keeps CI on a machine with 2 cores near 70 minutes. To get there, the start-up testbench runs each
+keeps CI on a machine with 2 cores near 70 minutes. `.ci/run` in a fresh clone with an empty HOME
+then took 1116 s (18.6 minutes) on 8 cores, with 7223 s summed over every run. The run times move by
+10% to 15% with the machine's load from run to run. To get there, the start-up testbench runs each
 supply order on a pixel of its own (from 2136 s to 892 s in the first run on the extracted pixel),
 the sequence cases sit 40 ns apart instead of 50 ns, the event, matching and long-hold testbenches
 release GATE at 12 ns and send their photon at 25 ns instead of 20 ns and 40 ns, and `matching`
