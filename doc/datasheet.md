@@ -41,6 +41,10 @@ To mask pixels, shift one bit a pixel into the chain with UPDATE low, the bit fo
 the chain first, then raise UPDATE for one SCLK edge. A 1 masks its pixel. Bits passing through the
 chain never reach a pixel. After reset every pixel is unmasked.
 
+SCLK must reach each pixel no more than 0.2 ns after it reaches the pixel before it in the chain (the
+hold slack at the fast corner, `flow`). Where the line's clock skew could be larger, route SCLK
+against the direction of the data.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -243,7 +247,7 @@ Avalanche Diode Line Sensor* (diploma thesis, TU Wien, 2022, section 2.4). These
 
 | change | reason |
 |---|---|
-| The anode swings 3.3 V instead of 9.9 V, and the diode's bias sits below breakdown by VDDH less the excess bias. | sg13_hv MOS takes 3.3 V (3.63 V at the top of its range); there is no 5 V device for a 9.9 V swing. |
+| The anode swings 3.3 V instead of 9.9 V, and the diode's bias sits below breakdown by VDDH less the excess bias. | sg13_hv MOS is rated for VGS up to 3.3 V at L of at least 0.6 um (NMOS) and 0.5 um (PMOS) (SG13G2 process specification, sections 2.4 and 2.5). At VDDH 3.63 V, the top of the supply range, a full-swing gate sees 10% more. There is no 5 V device for a 9.9 V swing. |
 | The quench and reset switches are sg13_hv FETs, with no bipolar device on the quench path. | npn13G2 breaks down near 1.6 V, below the anode swing. The 0.35 um design also returned to FETs after trying bipolar variants (section 2.4.1), for their current and their breakdown risk. |
 | An sg13_hv series NMOS clamp and a skewed sg13_lv inverter detect the avalanche, in place of a biased two-stage differential amplifier with a reference voltage. | The clamp keeps SENSE within the 1.2 V device's rating whatever the anode does. The inverter draws no bias current and needs no reference, and its trip near 0.42 V on SENSE gives a 0.41 ns detection delay at worst (extracted). |
 | One V_DT pin sets the dead time, in place of V_DE, V_DT, V_RT and an optional external R_DE. | A current-starved timer sets the hold, and the reset is ended by the anode itself, so only the hold needs a control. Fewer analog pins suit a line of pixels. |
