@@ -9,11 +9,14 @@ RVDD vdd_src vdd 1
 VVDDH vddh_src 0 PWL(0 0 10n {vddh})
 RVDDH vddh_src vddh 1
 
-* SPAD bias, 2.5 V above breakdown
-VCATHODE cathode_src 0 PWL(0 0 10n 12.5)
+* SPAD bias, 2.5 V above breakdown, present from the start
+* A bias ramped as fast as the supplies lifts the anode over VDDH through the junction, which the
+* datasheet's power sequence avoids with a ramp of 1 us or more; the bias is therefore held from t = 0.
+VCATHODE cathode_src 0 12.5
 RCATHODE cathode_src cathode 10
 CCATHODE cathode 0 100p
 XSPAD cathode anode photon spad
+.ic v(cathode)=12.5 v(cathode_src)=12.5
 
 * bias pins
 VVCLAMP vclamp_src 0 PWL(0 0 10n 1.6)
@@ -22,8 +25,8 @@ VVDT vdt_src 0 PWL(0 0 10n {vdt})
 RVDT vdt_src vdt 1k
 CVDT vdt 0 0.5p
 
-* gate low, through a kit buffer
-VGATE gate_src 0 0
+* gate high through the supply ramps, then low, through a kit buffer
+VGATE gate_src 0 PWL(0 0 10n {vdd} 30n {vdd} 30.1n 0)
 XGATE gate gate_src vdd 0 sg13g2_buf_1
 
 * pixel and its output load
