@@ -10,7 +10,8 @@ the plan against the specification, and case 20 by ramping the supplies slowly w
 landing with the drawn core was reviewed from a fresh clone's CI run, its waveforms at ss_cold 85 C,
 and Poisson trains, GATE toggling, V_DT steps and slow supply ramps that the testbenches do not
 contain, and the plan for the whole layout and the four-pixel group went to one more reviewer who
-had no part in it (cases 21 to 31). Each case that held is listed below with its fix and the
+had no part in it (cases 21 to 31). Case 32 was found by reading every device's gate voltage on the
+extracted pixel against the process specification's ratings. Each case that held is listed below with its fix and the
 testbench or run that covers it. Rows and figures named in the last column are in
 ``signoff/aqc.toml`` (the project's rows) or in the locked limits. Where a case is not covered yet,
 its entry in ``signoff/pending`` says so.
@@ -292,3 +293,8 @@ its entry in ``signoff/pending`` says so.
      - minor
      - The README says what the last line covers and what ``signoff/pending`` still lists.
      - The README
+   * - 32
+     - hv gates left the rails by up to 0.5 V, and 122 hv fingers swung full VDDH below rated L.
+     - serious
+     - Rated L throughout, YB sense behind a pass gate. X and XB still overshoot (3.88 V).
+     - ``ratings`` (hv_gate_max, hv_short_full_swing)

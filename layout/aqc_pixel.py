@@ -89,7 +89,7 @@ def aqc_pixel():
     # return ROFF over the timer to the sequencer's far edge
     off = reset.pin("OFF")
     roff = seq.pin("ROFF")
-    riser = off[0] + 1.25
+    riser = off[0] - 1.25
     block.via("metal2", "metal3", *off)
     block.path("metal3", [off, (riser, off[1])])
     block.via("metal3", "metal4", riser, off[1])
@@ -166,9 +166,9 @@ def aqc_pixel():
 
     # draw the supply straps across the cell, each over its own rails
     straps = {
-        "VSS": [0.35, quench.point(0, 21.5)[1], row3 + 0.3, row3 + timer.height - 0.3],
+        "VSS": [0.35, quench.point(0, 22.0)[1], row3 + 0.3, row3 + timer.height - 0.3],
         "VDD": [det.pin("VDD")[1], quench.point(0, 0.3)[1], seq.point(0, 9.65)[1]],
-        "VDDH": [quench.point(0, 15.2)[1]],
+        "VDDH": [quench.point(0, 15.5)[1]],
     }
     for net, levels in straps.items():
         for level in levels:
@@ -184,7 +184,7 @@ def aqc_pixel():
             block.via("metal3", "metal4", x, level)
 
     # tie the switch's VDD and VDDH rails and the timer's VDD plate to their straps
-    rail = switch.point(20.9, 10.2)
+    rail = switch.point(21.6, 10.2)
     block.via("metal1", "metal4", *rail)
     block.vwire("metal4", rail[0], rail[1], straps["VDD"][1], TRUNK)
     block.via("metal3", "metal4", rail[0], straps["VDD"][1])

@@ -19,6 +19,7 @@ VDT_POINTS = (0.0, 0.2, 0.3, 0.4, 0.5, 0.7)
 EVENT_VDT = 1.08
 CURVE_VDT = sorted({round(0.02 * step, 2) for step in range(55)} | {0.401})
 NETLIST = "extracted, each block and the whole pixel from its own layout"
+STOP = re.compile(r"timestep too small", re.IGNORECASE)
 POINT = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?[\d.]+)(?:_vdt_(?P<vdt>[\d.]+))?$")
 
 
@@ -53,10 +54,17 @@ def points(folder):
 
 
 def dead_ns(path):
-    text = (path / "post.log").read_text()
-    values = re.findall(r"(?m)^dead_ns = (\S+)$", text)
+    """The run's dead time, or None where ngspice stopped it with 'timestep too small'."""
+    post = path / "post.log"
+    if not post.is_file():
+        log = path / "run.log"
+        if log.is_file() and STOP.search(log.read_text(errors="replace")):
+            print(f"record: {path.name} stopped, timestep too small", flush=True)
+            return None
+        sys.exit(f"record: no post.log and no simulator stop in {path}")
+    values = re.findall(r"(?m)^dead_ns = (\S+)$", post.read_text())
     if len(values) != 1:
-        sys.exit(f"record: no dead time in {path / 'post.log'}")
+        sys.exit(f"record: no dead time in {post}")
     return float(values[0])
 
 
@@ -103,8 +111,11 @@ def main():
         transistors[EVENT_VDT] = figures["event_dead_ns"]
         for vdt, measured in sorted(transistors.items()):
             model = pixel.dead_time(vdt) * 1e9
+            if measured is None:
+                dead_rows.append([corner, f"{temp:g}", f"{vdt:g}", f"{model:.3f}", "", "", "simulator stop"])
+                continue
             dead_rows.append([corner, f"{temp:g}", f"{vdt:g}", f"{model:.3f}", f"{measured:.3f}",
-                              f"{aqc.error_pct(model, measured):.2f}"])
+                              f"{aqc.error_pct(model, measured):.2f}", ""])
 
     common = [f"Made by `{command}`; every value is from its runs in {args.out}.",
               f"Netlists: {NETLIST}."]
@@ -117,8 +128,9 @@ def main():
            "vdt_for_100ns_v"], corner_rows)
     write(data / "model_dead_time.csv",
           common + ["Dead time, DET 50% to the anode within 125 mV of ground: the model, and the transistors'",
-                    "one-photon run (hold_long at each V_DT, event at 1.08 V)."],
-          ["corner", "temp_c", "vdt_v", "model_dead_ns", "transistor_dead_ns", "error_pct"], dead_rows)
+                    "one-photon run (hold_long at each V_DT, event at 1.08 V). Where ngspice stopped a run with",
+                    "'timestep too small', the transistor columns are empty and the note says so."],
+          ["corner", "temp_c", "vdt_v", "model_dead_ns", "transistor_dead_ns", "error_pct", "note"], dead_rows)
     write(data / "model_curve.csv",
           common + ["The model's dead time, and its counting dead time (photon to the moment when a new",
                     "avalanche holds and is counted), on a fine V_DT grid."],

@@ -37,6 +37,23 @@ class Records(unittest.TestCase):
             handle.write(text)
         return path
 
+    def test_simulator_stop_is_left_out(self):
+        path = self.write("corner,temp_c,vdt_v,transistor_dead_ns,note\n"
+                          "tt,27,0.4,20.1,\nff_hot,85,0.7,,simulator stop\n")
+        rows = datasheet.read_csv(path, ("corner", "note"))
+        self.assertFalse(datasheet.stopped(rows[0], "transistor_dead_ns", path))
+        self.assertTrue(datasheet.stopped(rows[1], "transistor_dead_ns", path))
+
+    def test_value_missing_without_a_stop_fails(self):
+        path = self.write("corner,temp_c,vdt_v,transistor_dead_ns,note\n"
+                          "tt,27,0.4,,\ntt,27,0.5,fast,\ntt,27,0.7,5.0,simulator stop\n")
+        rows = datasheet.read_csv(path, ("corner", "note"))
+        for row in rows:
+            with self.assertRaises(datasheet.DataError):
+                datasheet.stopped(row, "transistor_dead_ns", path)
+        with self.assertRaises(datasheet.DataError):
+            datasheet.stopped(rows[0], "model_dead_ns", path)
+
     def test_picks_the_named_point(self):
         rows = datasheet.read_csv(self.write(CURVE), ("corner", "temp_c", "vdt_v", "counting_dead_ns"))
         self.assertEqual(datasheet.counting_dead_ns(rows, "tt", 27.0, 0.401), 18.8)

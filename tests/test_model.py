@@ -369,6 +369,17 @@ class Record(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 record.dead_ns(Path(folder))
 
+    def test_simulator_stop_gives_no_value(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.9e-08\n")
+            self.assertIsNone(record.dead_ns(Path(folder)))
+            Path(folder, "run.log").write_text("Error: unknown subckt: aqc_pixel\n")
+            with self.assertRaises(SystemExit):
+                record.dead_ns(Path(folder))
+            Path(folder, "run.log").unlink()
+            with self.assertRaises(SystemExit):
+                record.dead_ns(Path(folder))
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -85,10 +85,22 @@ CORNER_TITLES = {"tt": "tt, 1.2 V, 3.3 V", "ss_cold": "ss, 1.08 V, 2.97 V", "ff_
 TEMP_COLOURS = {-20.0: "tab:blue", 27.0: "tab:green", 85.0: "tab:red"}
 
 
+def stopped(row, column, path):
+    """Whether the record notes a simulator stop in place of the row's value, which must else be a number."""
+    if column not in row:
+        raise DataError(f"{path} has no column {column}")
+    if row["note"] == "simulator stop" and row[column] == "":
+        return True
+    if row["note"] or not isinstance(row[column], float):
+        raise DataError(f"{path}: '{row[column]}' in column {column}, note '{row['note']}'")
+    return False
+
+
 def plot_dead_time(curve_path, points_path, output):
     plt = pyplot()
     curve = read_csv(curve_path, ("corner", "temp_c", "vdt_v", "dead_ns"))
-    points = read_csv(points_path, ("corner", "temp_c", "vdt_v", "transistor_dead_ns"))
+    points = [row for row in read_csv(points_path, ("corner", "temp_c", "vdt_v", "note"))
+              if not stopped(row, "transistor_dead_ns", points_path)]
     figure, panels = plt.subplots(1, 3, sharey=True, figsize=(9.0, 3.6))
     for panel, corner in zip(panels, CORNER_TITLES):
         for temp, colour in TEMP_COLOURS.items():

@@ -24,7 +24,7 @@ XCWOFF off 0 cparasitic c=4f
 * load on Y: a copy of the reset switch on its own anode
 * A weak PMOS on the same gate brings that anode back to VDDH between edges, so that every reset
 * edge sees the full drain swing, as in the pixel.
-XMRESET reset_anode y 0 0 sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMRESET reset_anode y 0 0 sg13_hv_nmos w=8u l=0.6u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMRESTORE reset_anode y vddh vddh sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 CRESETSPAD reset_anode 0 0.35p
 XCWRESET reset_anode 0 cparasitic c=8f
@@ -32,7 +32,7 @@ XCWRESET reset_anode 0 cparasitic c=8f
 * load on YB: a copy of the quench switch on its own anode
 * Its anode is brought back to ground between edges, so the quench edge sees 0 V to VDDH on the
 * drain rather than the 2.45 V to VDDH of an avalanche, which is slightly pessimistic.
-XMQUENCH quench_anode yb vddh vddh sg13_hv_pmos w=7u l=0.4u ng=2 as=2.38p ad=1.33p ps=15.36u pd=7.76u
+XMQUENCH quench_anode yb vddh vddh sg13_hv_pmos w=9u l=0.5u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u
 XMDRAIN quench_anode yb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 CQUENCHSPAD quench_anode 0 0.35p
 XCWQUENCH quench_anode 0 cparasitic c=8f

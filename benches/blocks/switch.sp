@@ -23,16 +23,16 @@ VPHOTON photon 0 PWL(0 0 15n 0 15.05n 1 15.15n 1 15.2n 0)
 * The input edges are 0.2 ns, about those of the shifter's internal nodes.
 VQUENCH quench_src 0 PWL(0 0 20n 0 20.2n {vddh} 30n {vddh} 30.2n 0)
 RQUENCH quench_src quench_in 100
-XMQUENCHP quench_gate quench_in vddh vddh sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMQUENCHN quench_gate quench_in 0 0 sg13_hv_nmos w=4.6u l=0.45u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
+XMQUENCHP quench_gate quench_in vddh vddh sg13_hv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMQUENCHN quench_gate quench_in 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XCWQUENCH quench_gate 0 cparasitic c=6f
 
 * reset gate from a shifter output stage
 * The reset switch is held on through power-up, because the cathode ramp lifts the anode.
 VRESET reset_src 0 PWL(0 0 10n 0 10.2n {vddh} 35n {vddh} 35.2n 0)
 RRESET reset_src reset_in 100
-XMRESETP reset_gate reset_in vddh vddh sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMRESETN reset_gate reset_in 0 0 sg13_hv_nmos w=4.6u l=0.45u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
+XMRESETP reset_gate reset_in vddh vddh sg13_hv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMRESETN reset_gate reset_in 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XCWRESET reset_gate 0 cparasitic c=6f
 
 * switch

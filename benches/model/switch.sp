@@ -23,16 +23,16 @@ XCWANODE anode 0 cparasitic c={wire_anode}
 * quench gate from a shifter output stage, holding the anode at VDDH until the reset
 VQUENCH quench_src 0 PWL(0 0 10n 0 10.2n {vddh} 20n {vddh} 20.2n 0)
 RQUENCH quench_src quench_in 100
-XMQUENCHP quench_gate quench_in vddh vddh sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMQUENCHN quench_gate quench_in 0 0 sg13_hv_nmos w=4.6u l=0.45u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
+XMQUENCHP quench_gate quench_in vddh vddh sg13_hv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMQUENCHN quench_gate quench_in 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XCWQUENCH quench_gate 0 cparasitic c={wire_qn_h}
 
 * reset gate from a shifter output stage
 * The reset switch is held on through power-up, because the cathode ramp lifts the anode.
 VRESET reset_src 0 PWL(0 0 5n 0 5.2n {vddh} 25n {vddh} 25.2n 0)
 RRESET reset_src reset_in 100
-XMRESETP reset_gate reset_in vddh vddh sg13_hv_pmos w=4u l=0.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMRESETN reset_gate reset_in 0 0 sg13_hv_nmos w=4.6u l=0.45u ng=2 as=1.564p ad=0.874p ps=10.56u pd=5.36u
+XMRESETP reset_gate reset_in vddh vddh sg13_hv_pmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XMRESETN reset_gate reset_in 0 0 sg13_hv_nmos w=6u l=0.6u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XCWRESET reset_gate 0 cparasitic c={wire_r_h}
 
 * switch, and the detector's load on the anode

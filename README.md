@@ -8,7 +8,7 @@ count rate against afterpulsing. The design follows the voltage-mode quench circ
 line sensor in *Development of an Active Single-Photon Avalanche Diode Line Sensor* (diploma thesis,
 TU Wien, 2022, section 2.4), with the anode swing cut from 9.9 V to the 3.3 V that sg13_hv MOS can
 switch. Every block is at transistor level, and the whole front end is drawn from the kit's PCells
-and extracted: the pixel is 50.4 um wide along the SPAD line and 62.8 um deep (3164 um2). A mask bit
+and extracted: the pixel is 57.2 um wide along the SPAD line and 65.3 um deep (3734 um2). A mask bit
 in a serial configuration chain (`rtl/pixel_ctrl.sv`, synthesised to the kit's standard cells) turns
 a noisy pixel off, and a Python model (`model/aqc.py`) gives detection delay, dead time, the V_DT
 for a wanted dead time, count loss and a jitter estimate. The datasheet is `doc/datasheet.md`.
@@ -34,7 +34,7 @@ for a wanted dead time, count loss and a jitter estimate. The datasheet is `doc/
 ## Results
 
 The figures below come from `signoff run` on the configurations in `signoff/` (`make signoff`,
-2026-12-21), and each is the worst over the corners tt, ss_cold and ff_hot, each at -20 C, 27 C and
+2026-12-22), and each is the worst over the corners tt, ss_cold and ff_hot, each at -20 C, 27 C and
 85 C, unless a single point is named. "Extracted" means that the testbench simulated Magic's flat
 extraction of the whole drawn pixel (capacitance only), wiring between the blocks included.
 `build/signoff/aqc/netlists/` holds that netlist for the pixel testbenches, and the `model`
@@ -42,17 +42,17 @@ testbench's netlist holds the extracted blocks beside it.
 
 | figure | limit | result | worst point | source |
 |---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.41 ns | ss_cold, 27 C | extracted |
-| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.52 ns | ss_cold, 85 C | extracted |
-| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.26 ns | ss_cold, 85 C | extracted |
-| Dead time at V_DT = 1.08 V | 10 ns or less | 8.07 ns | ss_cold, 85 C | extracted |
+| Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.42 ns | ss_cold, 27 C | extracted |
+| Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.66 ns | ss_cold, 85 C | extracted |
+| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.75 ns | ss_cold, 85 C | extracted |
+| Dead time at V_DT = 1.08 V | 10 ns or less | 8.56 ns | ss_cold, 85 C | extracted |
 | Dead time at V_DT = 0 V | 100 ns or more | 138 ns (up to 581 ns) | ff_hot, 85 C | extracted |
-| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.25% | tt | extracted |
-| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 35.2 uA | tt | extracted |
+| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.08% | tt | extracted |
+| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 43.1 uA | tt | extracted |
 | Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted |
 | Scripted sequence cases | 0 errors | 0 | every point | extracted |
-| Start-up to armed, either supply first | 1000 ns or less | 515 ns | ss_cold, -20 C | extracted |
-| Model against transistors, detection delay | 10% or less | 6.8% | ss_cold | model, against extracted |
+| Start-up to armed, either supply first | 1000 ns or less | 517 ns | ss_cold, -20 C | extracted |
+| Model against transistors, detection delay | 10% or less | 6.4% | ss_cold | model, against extracted |
 | Jitter, model estimate from .noise | stretch 20 ps | 0.105 ps (estimate) | ff_hot | model, .noise on extracted |
 | Mask logic, self-checking testbench | 0 failures | 0 | RTL in Icarus | RTL |
 | Mask logic, reset test | 0 unknown outputs | 0 | RTL in Icarus | RTL |
@@ -64,34 +64,44 @@ budgets:
 
 | figure | limit | result | worst point | source |
 |---|---|---|---|---|
-| Pixel width along the SPAD line | 60 um or less | 50.4 um (area 3164 um2) | | layout |
-| Detection delay of the drawn pixel alone (`signoff/aqc_pixel.toml`) | 1.5 ns or less | 0.41 ns | ss_cold, 27 C | extracted |
+| Pixel width along the SPAD line | 60 um or less | 57.2 um (area 3734 um2) | | layout |
+| Detection delay of the drawn pixel alone (`signoff/aqc_pixel.toml`) | 1.5 ns or less | 0.42 ns | ss_cold, 27 C | extracted |
 | Photon in the reset before the trip, to its OUT edge | 3 ns or less | 1.74 ns | ss_cold, 85 C | extracted |
-| Avalanche charge of that photon | 6 pC or less | 4.54 pC | ss_cold, -20 C | extracted |
-| The same at VDD 1.08 V, VDDH 3.63 V | 3 ns, 6 pC | 1.52 ns, 5.04 pC | ss, 85 C and -20 C | extracted |
-| The same at VDD 1.32 V, VDDH 2.97 V | 3 ns, 6 pC | 1.03 ns, 3.26 pC | ff, 85 C | extracted |
+| Avalanche charge of that photon | 6 pC or less | 5.21 pC | ss_cold, -20 C | extracted |
+| The same at VDD 1.08 V, VDDH 3.63 V | 3 ns, 6 pC | 1.50 ns, 5.59 pC | ss, 85 C and -20 C | extracted |
+| The same at VDD 1.32 V, VDDH 2.97 V | 3 ns, 6 pC | 1.09 ns, 3.75 pC | ff, 85 C | extracted |
 | VDDH charge per event with both switches on | 0.1 pC or less | 0 pC | every point | extracted |
-| VDDH current while VDD is absent | 10 uA or less | 0.030 uA | ff_hot, -20 C | extracted |
+| VDDH current while VDD is absent | 10 uA or less | 0.96 uA | ss_cold, 85 C | extracted |
 | Highest SENSE level, 1 us GATE hold included | 1.32 V or less | 1.11 V | ff_hot, 85 C | extracted |
+| Largest hv gate voltage, \|VGS\|, \|VGD\| or \|VGB\|, start-up and two photons | 3.63 V or less | 3.56 V | tt, 27 C | extracted |
+| The same at VDDH 3.63 V | 3.63 V or less | 3.88 V, missed | ff_hot, -20 C (3.87 V at ss, 85 C, VDD 1.08 V) | extracted |
+| hv MOS below the rated L whose gate swings over 0.9 x VDDH | 0 | 0 | tt 27 C, ff_hot -20 C and 85 C, ss 85 C at VDDH 3.63 V | extracted |
 | OUT edges while the supplies ramp over 1 us with GATE held high | 0 | 0 | every corner | extracted |
 | Synthesised mask logic on the pixel: masked silent, unmasked counting, mask set in a hold | 0 errors | 0 | every corner | extracted, kit cells from their SPICE |
 | Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted |
-| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.76 ns | ss, 85 C | extracted |
-| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.23 ns | ss, 85 C | extracted |
-| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.04 ns | ss, 85 C | extracted |
-| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.78, 1.83, 4.39 ns | ff, 85 C | extracted |
+| Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.84 ns | ss, 85 C | extracted |
+| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.61 ns | ss, 85 C | extracted |
+| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.43 ns | ss, 85 C | extracted |
+| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.90, 2.32, 4.89 ns | ff, 85 C | extracted |
 | Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted |
-| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.56, 3.30, 8.13 ns | ss_cold, 85 C | extracted |
+| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.68, 3.79, 8.65 ns | ss_cold, 85 C | extracted |
 | det: anode step 50% to DET 50% | 0.5 ns or less | 0.33 ns | ss_cold, 27 C | extracted det, schematic seq as its load |
-| switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.13 | ff_hot, 85 C | extracted |
+| switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.12 | ff_hot, 85 C | extracted |
 | timer: START to TEND at V_DT = 1.08 V | 5 ns or less | 4.28 ns | ss_cold, 85 C (also run at ss with bcs passives) | extracted |
-| lshift: A to the quench gate's fall | 0.8 ns or less | 0.69 ns | ss_cold, 85 C | extracted |
+| lshift: A to the quench gate's fall | 0.8 ns or less | 0.78 ns | ss_cold, 85 C | extracted |
 | seq: outputs of a driven state sequence | 0 errors | 0 | every point | extracted |
 
-The stretch quench of 1.5 ns is missed at ss_cold 85 C (1.52 ns) and at the VDD 1.08 V, VDDH
-3.63 V crossing (1.76 ns); it gates nothing. Two figures are printed with no row. The re-arm lag,
-from the anode at 125 mV to R_H below 0.5 V, is 1.17 ns at worst (`event`, ss_cold, 85 C), and a
-photon at the restored anode plus 0.2 ns is counted within 0.91 ns (`sequence`, ss_cold, -20 C).
+The largest hv gate voltage is missed at VDDH 3.63 V. Every hv device whose gate swings the whole
+VDDH is drawn at the rated L, but the shifters' X and XB leave the rails by 0.15 V to 0.25 V at
+their edges, and other hv nodes by up to 0.15 V, so at VDDH 3.63 V the worst hv gate sees 3.88 V
+(ff_hot, -20 C) against the 3.63 V that the process specification's 3.3 V rating allows at the top
+of the supply range. At VDDH 3.3 V (tt) it is 3.56 V. Three attempts are recorded in
+`doc/failures.md`, and both rows stand in `signoff/pending`.
+
+The stretch quench of 1.5 ns is missed at ss_cold (1.52 ns to 1.66 ns) and at the VDD 1.08 V, VDDH
+3.63 V crossing (1.84 ns); it gates nothing. Two figures are printed with no row. The re-arm lag,
+from the anode at 125 mV to R_H below 0.5 V, is 1.39 ns at worst (`event`, ss_cold, 85 C), and a
+photon at the restored anode plus 0.2 ns is counted within 0.92 ns (`sequence`, ss_cold, -20 C).
 The block testbenches were also run once at the crossings that the specification's ranges allow,
 outside CI (`doc/crossings.md`, `make crossings`).
 
@@ -100,8 +110,8 @@ each corner: the detector's trip and delay and its anode load, the timer's curre
 the charge that its sink takes and its trigger's delay, and the delays of seq, lshift and switch.
 Each block testbench carries the wire loads between the blocks that the extracted top gives in the
 same run. In that run the testbench also simulates the extracted pixel's `event`. The model's
-detection delay is within 0.3% of the pixel's at tt and 6.8% at ss_cold. Its dead time at
-V_DT = 1.08 V is within 1.5% at the three corners, and on a 12-photon train at tt both count 9.
+detection delay is within 0.9% of the pixel's at tt and 6.4% at ss_cold. Its dead time at
+V_DT = 1.08 V is within 2.2% at the three corners, and on a 12-photon train at tt both count 9.
 The jitter estimate is the circuit's own: 0.53 mV to 0.55 mV rms at SENSE from `.noise`, over
 SENSE's slope of 5.0 V/ns to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up,
 which the bench SPAD does not model. `make model-record` writes the model at all nine corner and
@@ -113,36 +123,37 @@ plotted in the datasheet).
 `signoff run` ends each configuration with one line, and only `SIGNOFF PASS` is signed off. It
 covers every check of that configuration: each locked and project row at every corner, temperature
 and supply crossing, the mismatch samples, the planted faults, and for the drawn cells DRC, LVS and
-extraction. `signoff/pending` holds only the project's own key `stretch` (the stretch quench above),
-which no configuration judges, so every configuration ends with `SIGNOFF PASS`. A row that failed
-while its key stood in `signoff/pending` would end the run with `SIGNOFF OPEN` instead, and any
-other failure with `SIGNOFF FAIL`.
+extraction. `signoff/pending` holds the project's own key `stretch` (the stretch quench above),
+which no configuration judges, and the two rows hv_gate_max_fast and hv_gate_max_slow, which
+`signoff/aqc.toml` judges and misses. That configuration therefore ends with `SIGNOFF OPEN`, and
+every other configuration with `SIGNOFF PASS`. A row that failed without a key in `signoff/pending`
+would end the run with `SIGNOFF FAIL`.
 
 ### Wiring between the blocks
 
 Before the top was drawn, `cells/aqc_pixel.sp` loaded ten nets with estimated wire capacitance for a
-20 um by 40 um pixel. The drawn pixel is 50.4 um by 62.8 um. The table compares each estimate with
+20 um by 40 um pixel. The drawn pixel is 57.2 um by 65.3 um. The table compares each estimate with
 the extracted top: the whole net, and the net less what the blocks' own extractions already held,
 which is the wiring that the estimate stood for (`make wire-loads`, which runs
-`python3 tools/wire_loads.py` on `signoff extract signoff/aqc_pixel.toml`, 2026-12-21).
+`python3 tools/wire_loads.py` on `signoff extract signoff/aqc_pixel.toml`, 2026-12-22).
 
 | net | estimated (fF) | extracted, whole net (fF) | extracted, between blocks (fF) |
 |---|---|---|---|
-| ANODE | 8 | 4.6 | 0.8 |
-| QN_H | 6 | 6.5 | 1.5 |
-| R_H | 6 | 9.8 | 3.1 |
-| RLATE | 3 | 17.3 | 9.6 |
-| DET | 3 | 14.6 | 7.3 |
-| QOFF | 4 | 4.5 | 2.1 |
-| ROFF | 4 | 15.9 | 6.8 |
+| ANODE | 8 | 5.0 | 0.8 |
+| QN_H | 6 | 6.3 | 1.3 |
+| R_H | 6 | 11.8 | 3.1 |
+| RLATE | 3 | 18.7 | 11.0 |
+| DET | 3 | 15.2 | 7.9 |
+| QOFF | 4 | 4.8 | 2.3 |
+| ROFF | 4 | 16.2 | 7.1 |
 | START | 3 | 8.8 | 4.7 |
 | TEND | 3 | 11.9 | 6.1 |
 | VDT | 5 | 6.7 | 1.9 |
 
 The anode and the switch gates come out below their estimates, because the floorplan keeps the
 detector, the switch and the shifters next to each other. RLATE, DET, ROFF and TEND cross the pixel
-between the anode row and the sequencer, and come out two to three times above theirs. With them the
-detection delay at ss_cold rose from 0.34 ns to 0.41 ns, and every row still holds.
+between the anode row and the sequencer, and come out two to four times above theirs. With them the
+detection delay at ss_cold is 0.42 ns, against 0.34 ns with the estimates.
 
 ### Run time
 
@@ -220,11 +231,11 @@ pictures in `doc/`.
 
 ![The drawn pixel](doc/layout_aqc_pixel.png)
 
-The pixel is 50.4 um wide along the SPAD line, within the line's 60 um SPAD pitch, and 62.8 um deep.
+The pixel is 57.2 um wide along the SPAD line, within the line's 60 um SPAD pitch, and 65.3 um deep.
 The anode pin (Metal4) sits on the edge that faces the SPAD row. The detector and the switch form the
 first row, with their anodes joined by a 4 um Metal2 strap, away from SENSE, DET and VDT. The two
 shifters abut above the switch, their VDDH wells merged at the seam, so that QN_H and R_H reach
-the switch's gates over about 14 um and 31 um. The sequencer and the timer sit on the column side, where
+the switch's gates over about 13 um and 32 um. The sequencer and the timer sit on the column side, where
 GATE, OUT, VCLAMP and VDT leave on Metal4. VSS, VDD and VDDH run across the whole cell as Metal3
 straps, so that pixels abut, and Metal4 trunks on the left join each supply's straps. Each block is
 drawn by its own short script (`layout/det.py` to `layout/aqc_pixel.py`) with the helpers of
@@ -234,11 +245,11 @@ their schematic names as labels.
 | cell | size (um) | configuration |
 |---|---|---|
 | det | 12.8 by 12.8 | `signoff/det.toml` |
-| switch | 23.3 by 12.9 | `signoff/switch.toml` |
+| switch | 23.3 by 14.9 | `signoff/switch.toml` |
 | timer | 22.5 by 23.7 | `signoff/timer.toml` |
 | seq | 26.5 by 19.1 | `signoff/seq.toml` |
-| lshift, placed twice | 24.4 by 22.0 | `signoff/lshift.toml` |
-| aqc_pixel | 50.4 by 62.8 | `signoff/aqc_pixel.toml` |
+| lshift, placed twice | 28.6 by 22.5 | `signoff/lshift.toml` |
+| aqc_pixel | 57.2 by 65.3 | `signoff/aqc_pixel.toml` |
 
 Each configuration gives zero DRC errors in the kit's KLayout deck and an LVS match, and simulates
 its own row on its extraction.
@@ -341,6 +352,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `logic` | `tools/logic_bench.py`: the mask logic's self-checking testbench and its reset test in Icarus | failures, unknown outputs |
 | `flow` | `flow/flow.py`: the mask logic through the kit's OpenROAD flow, timed at the slow and fast Liberty corners with a 5% derate | setup and hold slack at each corner, routed violations |
 | `det`, `switch`, `timer`, `lshift`, `seq` | each block alone, driven and loaded like its neighbours (`benches/blocks/`), in its own configuration | the block's own delays, levels and errors |
+| `ratings` | the pixel powered up from 0 V in 10 ns with GATE high to 30 ns, then two photons 25 ns apart at V_DT = 1.08 V, every node saved; `benches/ratings.py` reads every MOS from the run's netlist | largest \|VGS\|, \|VGD\| or \|VGB\| of any hv MOS, hv MOS below the rated L whose gate swings over 0.9 x VDDH |
 | `detect` | one photon on the drawn pixel, stopped once DET has risen (`signoff/aqc_pixel.toml`) | detection delay |
 
 Each pixel testbench writes its waveforms, and `benches/measure.py` prints the figures. A count error
@@ -352,10 +364,15 @@ way belongs to that avalanche and needs no count of its own.
 ## Status
 
 `signoff/pending` lists every row not met and every part not built, and CI prints it. Every part
-of the specification is built, and every binding and project row is met on the extracted pixel. The
-list holds one row: the stretch quench of 1.5 ns, missed at ss_cold 85 C (1.52 ns) and at the VDD
-1.08 V, VDDH 3.63 V crossing (1.76 ns). The four-pixel group with a shared timer bias, which the
-specification names as later work, is not built.
+of the specification is built, and every binding row is met on the extracted pixel. The list holds
+three rows. Two are the project's gate-voltage rows at VDDH 3.63 V, missed at 3.88 V (ff_hot, -20 C)
+and 3.87 V (ss, 85 C, VDD 1.08 V) against 3.63 V. The third is the stretch quench of 1.5 ns, missed
+at ss_cold (1.52 ns to 1.66 ns) and at the VDD 1.08 V, VDDH 3.63 V crossing (1.84 ns). The four-pixel
+group with a shared timer bias, which the specification names as later work, is not built.
+
+The thin-oxide OFF gate's XM41 sees up to 1.78 V across its gate at ff, when YLO undershoots VSS,
+against the 1.65 V of the sg13_lv rating (`ratings`, ff_hot, -20 C, extracted). No row judges
+thin-oxide gates yet.
 
 One record outside CI holds a miss. In the count-rate record's 78 Mphoton/s train (`make
 count-rate`, extracted) a photon met the anode at the start of its reset, just as it fell through
@@ -368,7 +385,7 @@ catch each one:
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/lshift_narrow_pulldown.patch` | the shifter's pull-down XM6 entered and drawn at 0.62 um instead of 6.2 um | row lshift_quench_edge (`signoff/lshift.toml`) |
+| `tests/faults/lshift_narrow_pulldown.patch` | the shifter's pull-down XM6 entered and drawn at 1.2 um instead of 12 um | row lshift_quench_edge (`signoff/lshift.toml`) |
 | `tests/faults/timer_mim_double_area.patch` | the timer's MIM entered and drawn at twice its length, which moves the model's dead time | row timer_short (`signoff/timer.toml`) |
 | `tests/faults/layout_timer.patch` | the Via1 onto the minimum-current device's drain left out of the timer's layout | LVS (`signoff/timer.toml`) |
 | `tests/faults/logic_mask_while_shifting.patch` | the mask loads from the chain on every SCLK, not only on update | row logic_bench (`signoff/aqc.toml`) |

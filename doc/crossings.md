@@ -25,7 +25,7 @@ Cells: det (extracted layout), seq (extracted layout).
 | trip_v | 0.4874 | 0.3623 | 0.3842 | 0.4536 |
 | anode_trip_v | 0.4876 | 0.3624 | 0.3844 | 0.4538 |
 | sense_max_v | 0.8486 | 1.036 | 0.9291 | 0.9627 |
-| run time (s) | 4 | 4 | 4 | 4 |
+| run time (s) | 5 | 4 | 6 | 6 |
 
 ### lshift
 
@@ -33,13 +33,13 @@ Cells: lshift (extracted layout).
 
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| y_rise_ns | 0.3876 | 0.4373 | 0.6281 | 0.2822 |
-| yb_fall_ns | 0.4348 | 0.484 | 0.6962 | 0.3147 |
-| off_fall_ns | 0.2381 | 0.2293 | 0.3676 | 0.1626 |
-| y_fall_ns | 0.3577 | 0.4094 | 0.5781 | 0.2612 |
-| yb_rise_ns | 0.2934 | 0.3453 | 0.484 | 0.218 |
-| off_rise_ns | 0.6309 | 0.6972 | 1.028 | 0.4499 |
-| run time (s) | 9 | 7 | 9 | 10 |
+| y_rise_ns | 0.4091 | 0.4797 | 0.6594 | 0.3041 |
+| yb_fall_ns | 0.4783 | 0.5737 | 0.7823 | 0.3569 |
+| off_fall_ns | 0.2284 | 0.2226 | 0.3572 | 0.155 |
+| y_fall_ns | 0.459 | 0.5552 | 0.7488 | 0.3436 |
+| yb_rise_ns | 0.3303 | 0.3934 | 0.5395 | 0.2466 |
+| off_rise_ns | 0.823 | 1.035 | 1.38 | 0.6232 |
+| run time (s) | 12 | 11 | 13 | 13 |
 
 ### seq
 
@@ -52,7 +52,7 @@ Cells: seq (extracted layout).
 | det_to_out_ns | 0.2381 | 0.2428 | 0.3955 | 0.1597 |
 | abort_ns | 0.2311 | 0.253 | 0.3954 | 0.1635 |
 | tend_to_r_ns | 0.4041 | 0.4223 | 0.6812 | 0.278 |
-| run time (s) | 18 | 15 | 11 | 13 |
+| run time (s) | 12 | 14 | 13 | 16 |
 
 ### switch
 
@@ -61,12 +61,12 @@ Cells: switch (extracted layout).
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
 | anode_v | 2.447 | 2.449 | 2.451 | 2.445 |
-| quench_ns | 0.4082 | 0.1733 | 0.2537 | 0.2492 |
-| reset_ns | 0.5209 | 0.5642 | 0.7007 | 0.4144 |
-| trip_ns | 0.4205 | 0.4261 | 0.541 | 0.3274 |
-| rlate_ns | 1.081 | 0.9656 | 1.285 | 0.8067 |
-| rlate_margin | 2.571 | 2.266 | 2.376 | 2.464 |
-| run time (s) | 2 | 1 | 2 | 2 |
+| quench_ns | 0.3932 | 0.1958 | 0.2644 | 0.2632 |
+| reset_ns | 0.4886 | 0.5945 | 0.7296 | 0.3909 |
+| trip_ns | 0.3889 | 0.4523 | 0.5639 | 0.3063 |
+| rlate_ns | 0.9706 | 1.022 | 1.306 | 0.752 |
+| rlate_margin | 2.496 | 2.26 | 2.315 | 2.455 |
+| run time (s) | 2 | 2 | 2 | 2 |
 
 ### timer
 
@@ -81,7 +81,7 @@ Cells: timer (extracted layout).
 | ramp_0v29_ns | 122 | 18.59 | 47.07 | 37.87 |
 | delay_1v08_ns | 2.561 | 2.848 | 3.929 | 1.947 |
 | ramp_1v08_ns | 0.8472 | 0.7241 | 1.131 | 0.6018 |
-| run time (s) | 6 | 8 | 6 | 7 |
+| run time (s) | 5 | 6 | 5 | 6 |
 
 ## Rows
 
@@ -91,8 +91,8 @@ The rows of crossings/crossings.toml, as signoff judged them.
 |---|---|---|
 | det_delay | det.delay_ns | met: 0.3585671 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.19554 to 0.35857 |
 | det_sense_level | det.sense_max_v | met: 1.03653 V (at most 1.32) at ff_hot_low; 4 values from 0.84864 to 1.0365 |
-| lshift_quench_edge | lshift.yb_fall_ns | met: 0.6961991 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.31468 to 0.6962 |
-| switch_replica_margin | switch.rlate_margin | met: 2.266297 (at least 1.7) at ff_hot_low; 4 values from 2.2663 to 2.5714 |
+| lshift_quench_edge | lshift.yb_fall_ns | met: 0.7822746 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.3569 to 0.78227 |
+| switch_replica_margin | switch.rlate_margin | met: 2.259493 (at least 1.7) at ff_hot_low; 4 values from 2.2595 to 2.4956 |
 | timer_short | timer.delay_1v08_ns | met: 3.929427 ns (at most 5) at ss_bcs_hot; 4 values from 1.9468 to 3.9294 |
 | timer_hold_long | timer.delay_0v_ns | met: 163.2817 ns (at least 100) at ff_wcs_cold; 4 values from 163.28 to 379.05 |
 | seq_function | seq.errors | met on the schematic: 0 (at most 0) at ss_cold_high; 4 values from 0 to 0 |

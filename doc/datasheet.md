@@ -72,9 +72,9 @@ GATE must stay high until both supplies are up. With GATE low, OUT rises while V
 middle: with either supply first and VDD ramped over 1 us at tt, each pixel gave one OUT edge with no
 photon as VDD passed half its level (`startup_gated` with GATE tied low at tt, extracted, a run
 outside CI). With GATE held high through ramps of about 1 us, no OUT edge appears at any of the
-three corners, and the pixel is armed 1.9 ns to 3.4 ns after GATE falls (`startup_gated`, row
+three corners, and the pixel is armed 2.2 ns to 3.7 ns after GATE falls (`startup_gated`, row
 startup_gated, extracted). With both supplies ramped over 10 us in either order, at every corner at
--20 C and 85 C, no OUT edge appears either, and the pixel is armed 1.6 ns to 3.6 ns after GATE falls
+-20 C and 85 C, no OUT edge appears either, and the pixel is armed 1.8 ns to 4.1 ns after GATE falls
 (`make slow-ramps`, `doc/slow_ramps.md`, extracted).
 
 Apply VDDH before the SPAD bias. With the SPAD biased and VDDH absent, the quench PMOS's drain
@@ -83,14 +83,14 @@ extracted), and an avalanche cannot be quenched. The pixel recovers to armed onc
 (`startup`, tt).
 
 The testbenches raise the SPAD bias in 5 ns together with VDDH, and the junction couples that edge
-into the anode, which overshoots VDDH for about 4 ns (to 4.05 V at ss_cold with VDDH 2.97 V, and
-3.95 V at ff_hot, in `mask`, extracted). Ramp the bias over 1 us or more once VDDH is up. The
+into the anode, which overshoots VDDH for about 4 ns (to 4.06 V at ss_cold with VDDH 2.97 V, 4.29 V
+at tt and 4.03 V at ff_hot, in `mask`, extracted). Ramp the bias over 1 us or more once VDDH is up. The
 coupled current is then about 3 uA, which the quench PMOS holds at VDDH (an estimate from 0.25 pF times 12.5 V over
 1 us, not simulated).
 
-With GATE low during the ramps, the pixel still ends armed within 569 ns of the second supply at
-V_DT = 0 V, either supply first (`startup`, extracted, 515 ns at ss_cold -20 C), but OUT can give
-edges with no photon meanwhile.
+With GATE low during the ramps, the pixel still ends armed within 517 ns of the second supply
+reaching 90% of its level at V_DT = 0 V, either supply first (`startup`, extracted, ss_cold -20 C),
+but OUT can give edges with no photon meanwhile.
 
 ## Operation
 
@@ -102,7 +102,7 @@ off, and once its gate is sensed at VDDH the reset NMOS pulls the anode to groun
 as soon as the detector sees the anode restored, and the next avalanche is counted at once.
 
 An avalanche that starts in the reset before the anode has passed the detector's trip is counted
-and quenched within 1.74 ns, with at most 5.04 pC through the diode (`sequence`, extracted). A replica of the
+and quenched within 1.74 ns, with at most 5.59 pC through the diode (`sequence`, extracted). A replica of the
 reset path ends such a reset early, with a delay that tracks both supplies.
 
 GATE high holds the anode at VDDH, and nothing is counted. Releasing GATE runs a reset, and the
@@ -116,30 +116,38 @@ figure is from `signoff run signoff/aqc.toml`.
 
 | parameter | condition | min | typ (tt, 27 C) | max | unit | testbench | source |
 |---|---|---|---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | | 0.217 | 0.292 | 0.407 | ns | `event` | extracted |
-| Quench, DET 50% to anode within 10% of VDDH | | 0.79 | 1.09 | 1.52 | ns | `event` | extracted |
-| Quench at the supply crossings | VDD 1.08 V, VDDH 3.63 V | | | 1.76 | ns | `event` | extracted |
-| Reset, TEND 50% to anode below 125 mV | | 1.51 | 2.14 | 3.26 | ns | `event` | extracted |
-| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.51 | 5.16 | 8.07 | ns | `event` | extracted |
+| Detection delay, avalanche 50% to DET 50% | | 0.222 | 0.298 | 0.416 | ns | `event` | extracted |
+| Quench, DET 50% to anode within 10% of VDDH | | 0.85 | 1.17 | 1.66 | ns | `event` | extracted |
+| Quench at the supply crossings | VDD 1.08 V, VDDH 3.63 V | | | 1.84 | ns | `event` | extracted |
+| Reset, TEND 50% to anode below 125 mV | | 1.72 | 2.46 | 3.75 | ns | `event` | extracted |
+| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.72 | 5.48 | 8.56 | ns | `event` | extracted |
 | Dead time | V_DT = 0 V | 138 | 255 | 581 | ns | `hold_long` | extracted |
-| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.25 | | % | `matching` | extracted |
-| Re-arm lag, anode at 125 mV to R_H below 0.5 V | | 0.47 | 0.72 | 1.17 | ns | `event` | extracted |
-| Photon in the reset before the trip, to its OUT edge | | 0.75 | 1.10 | 1.74 | ns | `sequence` | extracted |
-| Avalanche charge of that photon | | 3.33 | 3.92 | 4.54 | pC | `sequence` | extracted |
-| The same at VDD 1.08 V, VDDH 3.63 V | | | | 1.52, 5.04 | ns, pC | `sequence` | extracted |
+| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.08 | | % | `matching` | extracted |
+| Re-arm lag, anode at 125 mV to R_H below 0.5 V | | 0.58 | 0.87 | 1.39 | ns | `event` | extracted |
+| Photon in the reset before the trip, to its OUT edge | | 0.73 | 1.09 | 1.74 | ns | `sequence` | extracted |
+| Avalanche charge of that photon | | 3.76 | 4.43 | 5.21 | pC | `sequence` | extracted |
+| The same at VDD 1.08 V, VDDH 3.63 V | | | | 1.50, 5.59 | ns, pC | `sequence` | extracted |
 | VDDH charge per event with both switches on | | | 0 | 0 | pC | `event` | extracted |
-| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 35.2 | | uA | `power` | extracted |
-| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 110 | 219 | 515 | ns | `startup` | extracted |
-| VDDH current while VDD is absent | | 0.022 | 0.026 | 0.030 | uA | `startup` | extracted |
+| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 43.1 | | uA | `power` | extracted |
+| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 110 | 218 | 517 | ns | `startup` | extracted |
+| VDDH current while VDD is absent | | 0.028 | 0.032 | 0.96 | uA | `startup` | extracted |
 | Highest SENSE level | 1 us GATE hold included | 0.89 | 1.00 | 1.11 | V | `gate_hold` | extracted |
+| Largest hv gate voltage, \|VGS\|, \|VGD\| or \|VGB\| | start-up and two photons, VDDH 3.3 V | | 3.56 | | V | `ratings` | extracted |
+| The same | VDDH 3.63 V | 3.87 | | 3.88 | V | `ratings` | extracted |
 | Mask update SCLK edge to the pixel's GATE pin | | 0.22 | 0.30 | 0.48 | ns | `mask` | extracted, kit cells |
 | Jitter, circuit only, rms | estimate from `.noise` | 0.094 | 0.097 | 0.105 | ps | `model` | model |
-| Model against transistors, detection delay | | 0.33 | 0.33 | 6.8 | % | `model` | model, extracted |
+| Model against transistors, detection delay | | 0.94 | 0.94 | 6.4 | % | `model` | model, extracted |
 | Mask logic setup slack at 50 MHz, 5% derate | slow Liberty | 0.155 | | | ns | `flow` | routed |
 | Mask logic hold slack, 5% derate | fast Liberty | 0.201 | | | ns | `flow` | routed |
 
 Every scripted case of `sequence`, the 2 us seeded photon train of `train` (tt), the gated photon of
 `gate_hold` and the mask cases of `mask` end with no count error at every point where they run.
+
+The VDDH current while VDD is absent is averaged over the 50 ns before VDD rises, in the start-up
+runs that force both shifters on or both off. Forced on, both switches conduct until the shifters'
+default pulls recover them, which at ss_cold 85 C ends only at about 150 ns. The average from 150 ns
+to 200 ns therefore holds the end of that recovery (about 7 uA over its first 10 ns), and the
+current after it is below 0.6 uA (`startup`, extracted).
 
 ## Dead time against V_DT
 
@@ -152,8 +160,10 @@ the model (`model/aqc.py`) with its parameters from block runs at each corner an
 the points are the transistor pixel's one-photon runs (`hold_long` at each V_DT, `event` at
 1.08 V). Both are extracted: each block run simulates the block's own layout with the wire loads of
 the extracted top, and the pixel runs are the flat extraction of the whole pixel (`make
-model-record`, `doc/data/model_dead_time.csv`). The model is within 1.5% of the transistors at 0 V,
-0.2 V and 1.08 V, within 2.5% from 0.3 V to 0.5 V, and within 4.4% at 0.7 V.
+model-record`, `doc/data/model_dead_time.csv`). The model is within 1.6% of the transistors from
+0 V to 0.3 V, within 2.3% from 0.4 V to 1.08 V, and within 3.8% at 0.7 V. At ff_hot 85 C and
+0.7 V ngspice stopped the transistor run with 'timestep too small' near the end of the hold, so that point
+has no transistor value.
 
 V_DT cannot be set from one number for every chip. To set a dead time, take the V_DT that the
 model gives at your corner and temperature, and trim it on the part. The model's V_DT for 20, 50
@@ -161,17 +171,17 @@ and 100 ns (`make model-record`, `doc/data/model_corners.csv`, extracted):
 
 | corner | temperature (C) | 20 ns | 50 ns | 100 ns |
 |---|---|---|---|---|
-| tt | -20 | 0.412 V | 0.319 V | 0.268 V |
-| tt | 27 | 0.404 V | 0.297 V | 0.236 V |
-| tt | 85 | 0.393 V | 0.265 V | 0.192 V |
-| ss_cold | -20 | 0.479 V | 0.374 V | 0.324 V |
-| ss_cold | 27 | 0.477 V | 0.354 V | 0.295 V |
-| ss_cold | 85 | 0.469 V | 0.324 V | 0.254 V |
-| ff_hot | -20 | 0.352 V | 0.263 V | 0.198 V |
-| ff_hot | 27 | 0.342 V | 0.238 V | 0.162 V |
-| ff_hot | 85 | 0.326 V | 0.202 V | 0.111 V |
+| tt | -20 | 0.413 V | 0.320 V | 0.268 V |
+| tt | 27 | 0.406 V | 0.297 V | 0.237 V |
+| tt | 85 | 0.396 V | 0.266 V | 0.192 V |
+| ss_cold | -20 | 0.481 V | 0.375 V | 0.324 V |
+| ss_cold | 27 | 0.480 V | 0.355 V | 0.296 V |
+| ss_cold | 85 | 0.474 V | 0.325 V | 0.255 V |
+| ff_hot | -20 | 0.353 V | 0.263 V | 0.198 V |
+| ff_hot | 27 | 0.344 V | 0.239 V | 0.162 V |
+| ff_hot | 85 | 0.329 V | 0.203 V | 0.112 V |
 
-At V_DT = 0 V a minimum current alone sets the hold, and the dead time is at least 137.6 ns at every
+At V_DT = 0 V a minimum current alone sets the hold, and the dead time is at least 138.0 ns at every
 point (`hold_long`, extracted). The dead time's mismatch at 50 ns (`matching`, in the
 Characteristics) is small enough that the pixels of one chip share one V_DT.
 
@@ -230,8 +240,8 @@ to 1.12 V while QN_H returns, far above its switching point.
 
 ![The drawn pixel](layout_aqc_pixel.png)
 
-The whole front end is drawn from the kit's PCells: the pixel is 50.4 um wide along the SPAD line,
-within the line's 60 um SPAD pitch, and 62.8 um deep (3164 um2). The anode pin faces the SPAD row,
+The whole front end is drawn from the kit's PCells: the pixel is 57.2 um wide along the SPAD line,
+within the line's 60 um SPAD pitch, and 65.3 um deep (3734 um2). The anode pin faces the SPAD row,
 VSS, VDD and VDDH run across the cell as Metal3 straps so that pixels abut, and GATE, OUT, VCLAMP
 and VDT leave on the column side. The pixel and each of its blocks (det, switch, timer, seq and
 lshift, placed twice) give zero DRC errors in the kit's KLayout deck and an LVS match in
@@ -249,7 +259,7 @@ Avalanche Diode Line Sensor* (diploma thesis, TU Wien, 2022, section 2.4). These
 |---|---|
 | The anode swings 3.3 V instead of 9.9 V, and the diode's bias sits below breakdown by VDDH less the excess bias. | sg13_hv MOS is rated for VGS up to 3.3 V at L of at least 0.6 um (NMOS) and 0.5 um (PMOS) (SG13G2 process specification, sections 2.4 and 2.5). At VDDH 3.63 V, the top of the supply range, a full-swing gate sees 10% more. There is no 5 V device for a 9.9 V swing. |
 | The quench and reset switches are sg13_hv FETs, with no bipolar device on the quench path. | npn13G2 breaks down near 1.6 V, below the anode swing. The 0.35 um design also returned to FETs after trying bipolar variants (section 2.4.1), for their current and their breakdown risk. |
-| An sg13_hv series NMOS clamp and a skewed sg13_lv inverter detect the avalanche, in place of a biased two-stage differential amplifier with a reference voltage. | The clamp keeps SENSE within the 1.2 V device's rating whatever the anode does. The inverter draws no bias current and needs no reference, and its trip near 0.42 V on SENSE gives a 0.41 ns detection delay at worst (extracted). |
+| An sg13_hv series NMOS clamp and a skewed sg13_lv inverter detect the avalanche, in place of a biased two-stage differential amplifier with a reference voltage. | The clamp keeps SENSE within the 1.2 V device's rating whatever the anode does. The inverter draws no bias current and needs no reference, and its trip near 0.42 V on SENSE gives a 0.42 ns detection delay at worst (extracted). |
 | One V_DT pin sets the dead time, in place of V_DE, V_DT, V_RT and an optional external R_DE. | A current-starved timer sets the hold, and the reset is ended by the anode itself, so only the hold needs a control. Fewer analog pins suit a line of pixels. |
 | Break-before-make by sensing, in place of a current-starved delay between the quench and reset pulses (block E in section 2.4). | Each level shifter reports its switch off (gate sensed past threshold), and the other switch waits for it, at any corner and supply. A fixed delay would have to cover the slowest corner and waste time at the fastest. |
 | The reset ends on the anode, with a re-arm flag, instead of lasting a set time. | The pixel is armed as soon as the anode is restored, and an avalanche in the reset after the trip is counted at once. |
@@ -258,6 +268,13 @@ Avalanche Diode Line Sensor* (diploma thesis, TU Wien, 2022, section 2.4). These
 
 ## Not covered yet
 
-The stretch quench of 1.5 ns is missed at ss_cold 85 C (1.52 ns) and at VDD 1.08 V with VDDH 3.63 V
-(1.76 ns at ss, 85 C), both extracted; it gates nothing. The four-pixel group with a shared timer
+At VDDH 3.63 V, the top of the supply range, hv gates see up to 3.88 V (ff_hot, -20 C) and 3.87 V
+(ss, 85 C, VDD 1.08 V) across their oxide at the edges, against the 3.63 V that the
+3.3 V rating allows there (`ratings`, extracted). The shifters' X and XB leave the rails by 0.15 V
+to 0.25 V at their edges, and other hv nodes by up to 0.15 V. At VDDH 3.3 V the worst is 3.56 V
+(tt). Every hv device whose gate swings the whole VDDH is drawn at the rated L. The thin-oxide OFF
+gate's XM41 sees up to 1.78 V at ff, -20 C, against the 1.65 V of its rating.
+
+The stretch quench of 1.5 ns is missed at ss_cold (1.52 ns to 1.66 ns) and at VDD 1.08 V with VDDH 3.63 V
+(1.84 ns at ss, 85 C), both extracted; it gates nothing. The four-pixel group with a shared timer
 bias is not built. `signoff/pending` lists every open item.

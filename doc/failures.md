@@ -28,6 +28,13 @@ series, and the keeper as two.
 **Quench took 0.66 ns at ss with VDDH 3.63 V**, where 0.9 VDDH lies furthest above the 2.45 V start
 of the quench. The quench PMOS was widened from 5 um to 7 um (0.49 ns).
 
+**RLATE came too late once the replica path was at the rated lengths.** With the quench PMOS at
+9/0.5 um, the reset NMOS at 8/0.6 um and the replica and its detector at 0.5 um and 0.6 um, RLATE rose
+1.71 to 1.85 times as late as DET fell in a normal reset (schematic pixel, every corner), outside the
+1.4 to 1.7 window. The longer gates load REPLICA and slow the detector, while the anode falls as
+before. The replica MIM is now 5 um square (38 fF), which gives 1.50 to 1.61 (1.53 to 1.61
+extracted).
+
 ## timer
 
 **The short end took 10.4 ns at ss 85 C.** The Schmitt trigger tripped 4 ns after the ramp reached
@@ -79,6 +86,51 @@ open.
 **Still over the block's own targets at ss** (these are not rows of the specification): the output delay
 is 0.64 ns to 0.75 ns against 0.6 ns, and OFF rises in 0.92 ns to 1.09 ns against 0.8 ns, from the
 block bench into 60 fF. The pixel's quench, reset and dead-time rows pass with these figures.
+
+**hv gates left the rails by up to 0.5 V, and most hv devices were below their rated length.** The
+`ratings` testbench (extracted pixel, a start-up and two photons) found 4.15 V across hv gates at
+ff_hot -20 C, 4.09 V at ss 85 C with VDDH 3.63 V and 3.77 V at tt, against the 3.63 V that the
+process specification's 3.3 V rating allows at the top of the VDDH range. Each fast edge of YB
+coupled the Schmitt sense's light nodes 0.43 V to 0.53 V below VSS (YBN) and 0.6 V below it
+(YBM). Also, 122 extracted hv fingers swung the whole VDDH at L 0.4 um (PMOS) or 0.45 um (NMOS),
+below the rated 0.5 um and 0.6 um. Every full-swing hv device is now at the rated L, and the YB
+sense is a skewed inverter behind an hv pass gate (YBS), which keeps YBN within 0.07 V of the rails.
+A Schmitt at the rated L was no better, an XB-gated ratioed sense still left the rails by 0.16 V to
+0.2 V, and a pass gate in front of the Schmitt made OFF 0.7 ns late.
+
+**At the rated L the quench edge took 0.93 ns at ss 85 C.** Widening each device by the length
+ratio bought nothing, because the hv stages load each other, and the 30 fF kick lifted the longer
+pull-downs' gates only to 1.54 V. The kick capacitors are now 96 fF, the lv input buffer is about
+twice as strong, and the assists and the output PMOS are narrower (0.735 ns schematic, 0.778 ns
+extracted).
+
+**With the larger kick capacitors the pull-downs' gates took up to 15 ns to return to VDD.** The
+0.3/1 um restores were sized for 30 fF. They are now 1/1 um (1.4 ns to 4.7 ns).
+
+**X and XB still leave the rails by 0.15 V to 0.25 V** (`ratings`, extracted: 3.88 V at ff_hot
+-20 C, 3.87 V at ss 85 C with VDDH 3.63 V, 3.56 V at tt). When X rises, XD follows and turns the
+12 um enable XM16 off, whose overlap and channel charge lift X while only the 0.3/1 um keeper holds
+it. XB mirrors this through XM14, and at A's fall the downward kick of GXB pulls XB about 0.18 V
+below VSS through XM7. AP's fall also gives AN a 0.09 V undershoot, which XB follows through XM7.
+Outside the shifters' inner nodes, the anode rises up to 0.07 V over VDDH while R_H dips 0.09 V
+below VSS, so the reset NMOS sees 3.78 V at ff_hot -20 C. Three attempts were made, and the first is
+kept:
+1. Every full-swing hv device at the rated L with the YB sense behind a pass gate, as above: 3.88 V
+   at ff_hot -20 C and 3.87 V at ss 85 C with VDDH 3.63 V (extracted). A 1/1 um keeper in this cell
+   took the X overshoot only from 0.14 V to 0.11 V and slowed the quench edge by 0.01 ns.
+2. Half-size dummy PMOS on X and XB (10/0.5 um), driven in antiphase from XD and XBD through
+   inverters whose low level is VDD, so that the dummies absorb the enables' channel charge: X and
+   XB overshot by 0.07 V and 0.05 V instead of 0.14 V and 0.12 V, but XB's 0.16 V undershoot at A's
+   fall remained (3.81 V at ff_hot -20 C, schematic), and the quench edge rose from 0.735 ns to
+   0.786 ns (schematic), which points to about 0.83 ns extracted against the row's 0.8 ns. With
+   dummy gates that swung to VSS the dummies themselves saw 3.96 V.
+3. The enables moved to the VDDH side of each assist stack: the overshoot barely changed (0.05 V to
+   0.11 V), because the enable's charge still reaches the output through the on device, and the
+   falling node undershot to -0.39 V through the output-side device (4.06 V at tt with VDDH 3.63 V,
+   schematic).
+The rows hv_gate_max_fast and hv_gate_max_slow stay in `signoff/pending`. Two levers are left
+untried: a kick capacitor driven by a signal that falls only after XB or X has risen, which removes
+GXB's downward kick, and a smaller enable with a stronger, later-released hold.
 
 ## seq
 
@@ -167,6 +219,18 @@ not found, `signoff/timer.toml`). The kit's PCell library writes some of its mod
 names in the temp directory and deletes them after loading, and signoff builds the layout of each
 fault beside the others. Every layout script now runs with a temp directory of its own.
 
+**LVS merged VDD, VSS, X and XB in the redrawn shifter.** The default pull-up's full-length gate
+bar touched the end caps of the upper PMOS row's gates. The upper rows moved up 0.2 um.
+
+**pSD.b between the replica's refill PMOS and the detector's PMOS.** At 1.3 um wide, XM6 reached
+above the pSD bridge, and the longer PCells left 0.16 um between their pSD. The bridge now runs to
+the top of XM6.
+
+**The wider shifters broke the pixel's wiring.** ROFF's Metal4 riser landed on the reset shifter's
+AP via stack (LVS merged ROFF with AP), and the switch's VDD trunk came within 0.21 um of the GX
+stack (M4.b). The riser now rises on the other side of OFF, and the trunk leaves the switch's VDD
+rail 0.7 um further out.
+
 ## Testbenches
 
 **The start-up testbench stopped with 'timestep too small' at tt and ff_hot -20 C once the reset
@@ -236,6 +300,23 @@ all 50 samples with 0.2 ns and the same sigma as with 0.1 ns.
 vddh, as the timer's Schmitt trigger tripped: the step control had accepted a 0.49 ns step into the
 regenerative edge. trtol=1 or a 0.1 ns step limit ran it, and both testbenches that ramp the
 supplies carry trtol=1.
+
+**The model record's long-hold run at ff_hot 85 C and V_DT = 0.7 V stopped** with 'timestep too
+small' at node vdd, 29.1 ns into the run, near the end of the hold (`make model-record`, extracted,
+after the shifters were redrawn). The run outside CI uses the testbench's 0.2 ns step limit, which
+the earlier stops of this kind also met at a regenerative edge. `model/record.py` now writes such a
+point with no transistor value and the note 'simulator stop', and the datasheet's plot leaves it out.
+
+**The gate-voltage testbench first found the reset NMOS at 4.12 V** (ff_hot -20 C), gate R_H low
+against an anode at 4.1 V. The SPAD bias rose in 10 ns with the supplies and lifted the anode above
+VDDH through the junction, which the datasheet's power sequence avoids with a ramp of 1 us or more.
+A 1 us ramp in the testbench took six times as long to simulate, so the bias is held from the start.
+
+**The detector's bleed node rises to 4.0 V (extracted) and 4.9 V (schematic)** for about 1 ns
+while SENSE falls in the reset (`ratings`, tt), between two 10 um hv NMOS whose other terminals stay
+below 1.2 V. No node near it reaches that level, so coupling cannot lift it that far, and the cause
+was not traced further. On the extracted pixel the bleed devices see at most 2.8 V across their gates,
+within the row's 3.63 V, and at 10 um they are above the rated L.
 
 ## Mask logic and its flow
 
