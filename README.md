@@ -157,41 +157,39 @@ detection delay at ss_cold is 0.42 ns, against 0.34 ns with the estimates.
 
 ### Run time
 
-One `event` at tt, 27 C, the same 70 ns deck run alone in ngspice on an idle machine, took 7.5 s
-with det, switch and timer extracted, seq and lshift schematic and the wiring estimated, and 10.7 s
-with the whole pixel extracted. Its 342 devices (the schematic has 227) are the main cost: Magic
-extracts each finger of a multi-finger transistor as a device of its own, and the two shifters hold
-208 of them.
+One `event` at tt, 27 C, run alone in ngspice, takes about 9 s on the extracted pixel. Its 378
+devices (the schematic has 227) are the main cost: Magic extracts each finger of a multi-finger
+transistor as a device of its own, and the two shifters hold 244 of them.
 
-`make signoff` on 8 cores took 20.8 minutes (1246 s), with `signoff/aqc.toml` on 6 cores and the six
-analog configurations on the other 2. The summed run time of every configuration's runs and
-faults was 8122 s (`python3 tools/bench_times.py --all build/signoff`), within the 9000 s that
-keeps CI on a machine with 2 cores near 70 minutes. `.ci/run` in a fresh clone with an empty HOME
-then took 1116 s (18.6 minutes) on 8 cores, with 7223 s summed over every run. The run times move by
-10% to 15% with the machine's load from run to run. To get there, the start-up testbench runs each
-supply order on a pixel of its own (from 2136 s to 892 s in the first run on the extracted pixel),
-the sequence cases sit 40 ns apart instead of 50 ns, the event, matching and long-hold testbenches
-release GATE at 12 ns and send their photon at 25 ns instead of 20 ns and 40 ns, and `matching`
-steps by up to 0.2 ns (its 50 samples gave the same sigma as with 0.1 ns). No row lost a corner, a
-temperature, a sample or a case. Each testbench's share of that run:
+`.ci/run` in a fresh clone with an empty HOME passed in 1676 s (27.9 minutes) on 8 cores, within the
+30 minutes that CI allows there. The summed run time of every configuration's runs and faults was
+10692 s (`python3 tools/bench_times.py --all build/signoff`), over the 9000 s budget that keeps CI on
+a machine with 2 cores near 70 minutes. `make signoff` on the same design an hour earlier summed to
+8961 s. Before the shifters were redrawn at the rated lengths the figures were 7223 s and 8122 s,
+with 342 devices. The sums move with the machine's load, because each run's time is its wall-clock
+time among the others: the same sequence run took 103 s alone and 278 s among eight parallel runs.
+KLU in place of the Sparse solver was about a tenth faster with the same figures, but it stopped one
+`matching` sample, so the decks keep Sparse (`doc/failures.md`). Each testbench's share of the
+fresh-clone run:
 
 | testbench | runs | summed run time (s) | share |
 |---|---|---|---|
-| sequence | 13 | 2869 | 35% |
-| startup | 9 | 892 | 11% |
-| event | 43 | 679 | 8% |
-| matching | 50 | 666 | 8% |
-| gate_hold | 9 | 573 | 7% |
-| model | 3 | 356 | 4% |
-| train | 1 | 344 | 4% |
-| mask | 3 | 289 | 4% |
-| startup_gated | 3 | 237 | 3% |
-| hold_long | 9 | 223 | 3% |
-| power | 1 | 168 | 2% |
+| sequence | 13 | 3613 | 34% |
+| matching | 50 | 1134 | 11% |
+| startup | 9 | 1116 | 10% |
+| event | 43 | 947 | 9% |
+| gate_hold | 9 | 680 | 6% |
+| train | 1 | 476 | 4% |
+| hold_long | 9 | 411 | 4% |
+| model | 3 | 386 | 4% |
+| mask | 3 | 349 | 3% |
+| startup_gated | 3 | 253 | 2% |
+| power | 1 | 198 | 2% |
+| ratings | 4 | 151 | 1% |
 | flow | 1 | 101 | 1% |
 | logic and its fault | 2 | 2 | 0% |
-| analog configurations and their faults | 78 | 725 | 9% |
-| all | 225 | 8122 | 100% |
+| analog configurations and their faults | 78 | 874 | 8% |
+| all | 229 | 10692 | 100% |
 
 ## Quick start
 
@@ -374,11 +372,10 @@ The thin-oxide OFF gate's XM41 sees up to 1.78 V across its gate at ff, when YLO
 against the 1.65 V of the sg13_lv rating (`ratings`, ff_hot, -20 C, extracted). No row judges
 thin-oxide gates yet.
 
-One record outside CI holds a miss. In the count-rate record's 78 Mphoton/s train (`make
-count-rate`, extracted) a photon met the anode at the start of its reset, just as it fell through
-the diode's breakdown point; the bench SPAD's avalanche state rose to 0.53 without latching, and the
-pixel gave no count. The measurement takes a state above 0.5 as an avalanche, so it lists one count
-error there (`doc/datasheet.md`, Count rate).
+One record outside CI holds a simulator stop. In `make model-record` the long-hold run at ff_hot
+85 C and V_DT = 0.7 V stopped with 'timestep too small' near the end of the hold, so that point has
+no transistor value (`doc/data/model_dead_time.csv`). The count-rate record's four trains give no
+count error (`make count-rate`, extracted).
 
 Four faults are planted, each a patch applied to a copy of the project, and `signoff run` must
 catch each one:

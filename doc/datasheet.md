@@ -192,39 +192,23 @@ Characteristics) is small enough that the pixels of one chip share one V_DT.
 The pixel is non-paralysable: a photon in the dead time is lost, and the next photon after it is
 counted. The count rate m at a photon rate n is m = n / (1 + n tau), where tau is the time from a
 photon to the moment when a new avalanche would hold and be counted. At V_DT = 0.401 V (20 ns dead
-time at tt) the model gives tau = 20.3 ns (`make model-record`, `doc/data/model_curve.csv`,
+time at tt) the model gives tau = 20.6 ns (`make model-record`, `doc/data/model_curve.csv`,
 extracted).
 
 The circles are seeded Poisson trains of 1 us on the transistor pixel at tt, 27 C, and the crosses
 are the model's counter (`train_counts` in `model/aqc.py`, with tau above) on the same photon times
 (`make count-rate`, `doc/data/count_rate.csv`, extracted). A 1 us train holds only 19 to 171
-photons, so a train can lie well off the mean curve. The trains lie up to 9.4% above it, and the
-model on the same photons lies there too. The model and the transistors differ by one count per
-train at most, and on the `model` testbench's own short train at tt they count the same (9 of 12
-photons at -20 C, 27 C and 85 C, extracted).
+photons, so a train can lie well off the mean curve. The trains lie up to 10.2% above it, and the
+model on the same photons lies there too. The model and the transistors give the same count on every
+train, with no count error, and on the `model` testbench's own short train at tt they count the
+same too (9 of 12 photons at -20 C, 27 C and 85 C, extracted).
 
 | photon rate (Mphoton/s) | photons | transistor counts | count errors | model counts |
 |---|---|---|---|---|
 | 19 | 19 | 15 | 0 | 15 |
 | 46 | 46 | 24 | 0 | 24 |
-| 78 | 78 | 33 | 1 | 33 |
-| 171 | 171 | 40 | 0 | 39 |
-
-The counters diverge at a photon that arrives late in the model's tau. In the 171 Mphoton/s train a
-photon 20.10 ns after the last counted one found the anode at 1.06 V in its reset and was counted,
-and in the 78 Mphoton/s train one 20.25 ns after found it at 0.30 V and was counted too. In these
-trains the anode falls through 2.45 V, below which an avalanche holds, 19.9 ns to 20.0 ns after a
-photon that found the pixel armed, and the bench photon's pulse can still start an avalanche about
-0.1 ns after its edge. The transistors' tau is therefore about 19.8 ns to 19.9 ns, 0.4 ns to 0.5 ns
-shorter than the model's. Most of that is the model's dead time at V_DT = 0.4 V, 1.5% long against
-the transistors' one-photon run (`doc/data/model_dead_time.csv`). After such a photon the two
-counters take different photons for a while.
-
-The count error in the 78 Mphoton/s train is a photon at 989.76 ns, 19.76 ns after the last counted
-one, which met the anode at 3.3 V at the start of its reset. The anode passed 2.45 V only as the
-photon's pulse ended, so the bench SPAD's avalanche state rose to 0.53 and fell back without
-holding, and the anode went on to ground with no avalanche and no count. The testbench's measure
-takes an avalanche state above 0.5 as an avalanche in the reset and reports the photon as missed.
+| 78 | 78 | 33 | 0 | 33 |
+| 171 | 171 | 39 | 0 | 39 |
 
 ## One event
 
@@ -234,7 +218,7 @@ One photon at 25 ns with V_DT = 1.08 V at tt, 27 C, after GATE has released the 
 (`event`, extracted, `make datasheet`). The anode rises through the trip, DET follows, the quench
 gate QN_H falls and the anode goes to VDDH. At the timer's end (TEND), QN_H returns to VDDH, the
 reset gate R_H rises, the anode falls to ground, and R_H falls again as soon as DET falls. DET dips
-to 1.12 V while QN_H returns, far above its switching point.
+to 1.10 V while QN_H returns, far above its switching point.
 
 ## Layout
 
