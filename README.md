@@ -161,35 +161,35 @@ One `event` at tt, 27 C, run alone in ngspice, takes about 9 s on the extracted 
 devices (the schematic has 227) are the main cost: Magic extracts each finger of a multi-finger
 transistor as a device of its own, and the two shifters hold 244 of them.
 
-`.ci/run` in a fresh clone with an empty HOME passed in 1676 s (27.9 minutes) on 8 cores, within the
-30 minutes that CI allows there. The summed run time of every configuration's runs and faults was
-10692 s (`python3 tools/bench_times.py --all build/signoff`), over the 9000 s budget that keeps CI on
-a machine with 2 cores near 70 minutes. `make signoff` on the same design an hour earlier summed to
-8961 s. Before the shifters were redrawn at the rated lengths the figures were 7223 s and 8122 s,
-with 342 devices. The sums move with the machine's load, because each run's time is its wall-clock
-time among the others: the same sequence run took 103 s alone and 278 s among eight parallel runs.
-KLU in place of the Sparse solver was about a tenth faster with the same figures, but it stopped one
-`matching` sample, so the decks keep Sparse (`doc/failures.md`). Each testbench's share of the
-fresh-clone run:
+`.ci/run` in a fresh clone with an empty HOME passed in 1080 s (18.0 minutes) on 8 cores, with
+6913 s summed over every configuration's runs and faults (`python3 tools/bench_times.py --all
+build/signoff`), within the 9000 s budget that keeps CI on a machine with 2 cores near 70 minutes.
+The sums move with the machine's load, because each run's time is its wall-clock time among the
+others. Two hours earlier the same design took 1676 s with 10692 s summed, and `make signoff` summed
+to 8961 s in between, and the same sequence run took 103 s alone but 278 s among eight parallel
+runs. Before the shifters were redrawn at the rated lengths the sums were 7223 s and 8122 s, with
+342 devices. KLU in place of the Sparse solver gave the same figures on single runs, but it stopped
+one `matching` sample, so the decks keep Sparse (`doc/failures.md`). Each testbench's share of the
+1080 s run:
 
 | testbench | runs | summed run time (s) | share |
 |---|---|---|---|
-| sequence | 13 | 3613 | 34% |
-| matching | 50 | 1134 | 11% |
-| startup | 9 | 1116 | 10% |
-| event | 43 | 947 | 9% |
-| gate_hold | 9 | 680 | 6% |
-| train | 1 | 476 | 4% |
-| hold_long | 9 | 411 | 4% |
-| model | 3 | 386 | 4% |
-| mask | 3 | 349 | 3% |
-| startup_gated | 3 | 253 | 2% |
-| power | 1 | 198 | 2% |
-| ratings | 4 | 151 | 1% |
-| flow | 1 | 101 | 1% |
+| sequence | 13 | 2379 | 34% |
+| startup | 9 | 686 | 10% |
+| matching | 50 | 677 | 10% |
+| event | 43 | 660 | 10% |
+| gate_hold | 9 | 449 | 6% |
+| train | 1 | 286 | 4% |
+| hold_long | 9 | 259 | 4% |
+| model | 3 | 236 | 3% |
+| mask | 3 | 220 | 3% |
+| startup_gated | 3 | 150 | 2% |
+| power | 1 | 130 | 2% |
+| ratings | 4 | 106 | 2% |
+| flow | 1 | 61 | 1% |
 | logic and its fault | 2 | 2 | 0% |
-| analog configurations and their faults | 78 | 874 | 8% |
-| all | 229 | 10692 | 100% |
+| analog configurations and their faults | 78 | 612 | 9% |
+| all | 229 | 6913 | 100% |
 
 ## Quick start
 

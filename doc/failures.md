@@ -301,14 +301,15 @@ vddh, as the timer's Schmitt trigger tripped: the step control had accepted a 0.
 regenerative edge. trtol=1 or a 0.1 ns step limit ran it, and both testbenches that ramp the
 supplies carry trtol=1.
 
-**The summed simulation time of CI rose over its 9000 s budget** once the shifters were redrawn:
-8961 s in `make signoff` and 10692 s in a fresh clone's `.ci/run` (8 cores), against 8122 s and
-7223 s before. The extracted pixel has 378 devices instead of 342, most of them the fingers of the
-wider lv input buffers, and the same sequence run took 103 s alone but 278 s among eight parallel
-runs, so the sum moves with the machine's load. KLU in place of the Sparse solver gave the same
-figures on a sequence and an event run, 10% to 13% faster, but in a whole `make signoff` it stopped
-one of the 50 `matching` samples (tt, sample 9) with 'timestep too small' at node vdd, so the decks
-keep the Sparse solver.
+**The summed simulation time of CI rose over its 9000 s budget in one run** after the shifters were
+redrawn: 10692 s in a fresh clone's `.ci/run` on 8 cores (1676 s wall), against 7223 s before. The
+extracted pixel has 378 devices instead of 342, most of them the fingers of the wider lv input
+buffers. The sum moves with the machine's load: the same sequence run took 103 s alone but 278 s
+among eight parallel runs, `make signoff` summed to 8961 s, and a later fresh clone of the same
+design to 6913 s (1080 s wall). KLU in place of the Sparse solver gave the same figures on a
+sequence and an event run, 10% to 13% faster, but in a whole `make signoff` it stopped one of the
+50 `matching` samples (tt, sample 9) with 'timestep too small' at node vdd, so the decks keep the
+Sparse solver.
 
 **The model record's long-hold run at ff_hot 85 C and V_DT = 0.7 V stopped** with 'timestep too
 small' at node vdd, 29.1 ns into the run, near the end of the hold (`make model-record`, extracted,
