@@ -77,6 +77,12 @@ count-rate: layout
 slow-ramps: layout
 	$(PYTHON) tools/slow_ramps.py
 
+# short GATE pulses on an armed pixel at tt 27 C, ss_cold 85 C and ff_hot -20 C, outside CI;
+# writes doc/gate_pulses.md
+.PHONY: gate-pulses
+gate-pulses: layout
+	$(PYTHON) tools/gate_pulses.py
+
 # each net's estimated wire load against the extracted top's, for the README
 .PHONY: wire-loads
 wire-loads: layout

@@ -367,6 +367,21 @@ def armed_time(waves, pixel, supply_on, vdd, vddh):
     return max(armed_since - supply_on, 0.0)
 
 
+GATE_PULSE_AFTER_S = 40e-9
+
+
+def gate_pulse(waves):
+    """A short GATE pulse on an armed pixel: its width at the pin, whether the pixel was armed when it
+    came, and the count errors over the run (a count with no photon, or a photon left uncounted)."""
+    vdd = waves.level("v(vdd_src)")
+    rise = first_crossing(waves, "v(gate)", vdd / 2, True, GATE_PULSE_AFTER_S, "GATE pulse")
+    fall = first_crossing(waves, "v(gate)", vdd / 2, False, rise, "GATE pulse end")
+    armed = waves.at("v(anode)", rise) < RESTORED_V and waves.at("v(xdut.xseq.f)", rise) > vdd / 2
+    figures = {"pulse_ns": (fall - rise) * 1e9, "armed": 1.0 if armed else 0.0}
+    figures.update(count_errors(waves))
+    return figures
+
+
 def startup(waves):
     """Both supply orders, all three pixels in one run; the slowest pixel sets armed_ns."""
     return startup_runs({"wrong": waves, "right": waves, "late": waves})
@@ -504,6 +519,7 @@ BENCHES = {
     "train": count_errors,
     "sequence": sequence,
     "gate_hold": gate_hold,
+    "gate_pulse": gate_pulse,
     "startup": startup,
     "startup_gated": startup_gated,
     "mask": mask,

@@ -8,9 +8,16 @@
 .param hold_mid=5n reset_early=8n reset_mid=9n reset_late=9.5n trip=10n restored=11n timer_end=8n reset_on=8.5n
 .param photon_a=25n hold_a=65n reset_a=105n early_a=145n late_a=185n tail_a=225n dead_a=265n burst_a=305n
 .param gate_hold_a=350n gate_reset_a=430n gate_short_a=505n gate_pulse_a=570n
+.param glitch_tt_a=45n glitch_ss_a=85n glitch_tt=0.29n glitch_ss=0.44n
 
-* gate: release, assert in hold, in reset, a pulse shorter than the reset, a pulse early in the reset
+* gate: release, assert in hold, in reset, a pulse shorter than the reset, a pulse early in the reset,
+* and a short pulse on the armed pixel 20 ns after each of the first two cases, which the quench
+* shifter can stretch into a runt quench that lifts the anode. These are 0.29 ns and 0.44 ns wide at
+* half VDD, with the edges of a kit sg13g2_buf_1 at tt 27 C (0.13 ns up, 0.09 ns down) and at ss_cold
+* 85 C (0.18 ns up, 0.13 ns down).
 VGATE gate_src 0 PWL(0 0 2n {vdd} 12n {vdd} 12.1n 0
++ {glitch_tt_a} 0 {glitch_tt_a+0.13n} {vdd} {glitch_tt_a+0.02n+glitch_tt} {vdd} {glitch_tt_a+0.11n+glitch_tt} 0
++ {glitch_ss_a} 0 {glitch_ss_a+0.18n} {vdd} {glitch_ss_a+0.025n+glitch_ss} {vdd} {glitch_ss_a+0.155n+glitch_ss} 0
 + {gate_hold_a+hold_mid} 0 {gate_hold_a+hold_mid+0.1n} {vdd} {gate_hold_a+hold_mid+30n} {vdd} {gate_hold_a+hold_mid+30.1n} 0
 + {gate_reset_a+reset_mid} 0 {gate_reset_a+reset_mid+0.1n} {vdd} {gate_reset_a+reset_mid+20n} {vdd} {gate_reset_a+reset_mid+20.1n} 0
 + {gate_short_a+timer_end+0.5n} 0 {gate_short_a+timer_end+0.6n} {vdd} {gate_short_a+timer_end+0.9n} {vdd} {gate_short_a+timer_end+1n} 0

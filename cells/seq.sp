@@ -15,7 +15,10 @@ XM8 CLEARB GATE CLEARB_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13
 XM9 CLEARB TEND VSS VSS sg13_lv_nmos w=0.84u l=0.13u as=2.856e-13 ad=2.856e-13 ps=2.36e-06 pd=2.36e-06 $ twice M10: the timer end reaches R through CLEARB
 XM10 CLEARB GATE VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06
 
-* re-arm flag: set by DET low with Q low, cleared by Q
+* re-arm flag: set by DET low with Q low, cleared by Q and while QOFF is low
+* A GATE pulse of a few hundred ps can end before QI has flipped the flag, while the quench shifter
+* stretches Q into a runt quench that lifts the anode through the trip. QOFF stays low through that
+* quench, so the flag stays clear and the lifted anode is not counted.
 * The set also needs the reset drive under way (ROFF low) or Q long gone (Qd low). A GATE pulse
 * that ends early in the reset can leave a runt quench pulse, which lifts a restored anode after DET
 * has fallen, and a flag set from that stale DET would count it.
@@ -29,8 +32,11 @@ XM17 FSET ROFF FSET_n1 VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 p
 XM18 FSET_n1 QD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM19 FB_p FSET VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM20 FB F FB_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
-XM21 FB FSET VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
-XM22 FB F VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
+XM84 FB QOFF VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ clears F while the quench switch is on
+XM21 FB FSET FB_n VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
+XM22 FB F FB_n VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
+XM85 FB_n QOFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ two, so the stack under FB stays short
+XM86 FB_n QOFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM23 F_p QI VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM24 F FB F_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM25 F QI VSS VSS sg13_lv_nmos w=0.42u l=0.13u as=1.428e-13 ad=1.428e-13 ps=1.52e-06 pd=1.52e-06

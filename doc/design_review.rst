@@ -11,7 +11,8 @@ landing with the drawn core was reviewed from a fresh clone's CI run, its wavefo
 and Poisson trains, GATE toggling, V_DT steps and slow supply ramps that the testbenches do not
 contain, and the plan for the whole layout and the four-pixel group went to one more reviewer who
 had no part in it (cases 21 to 31). Case 32 was found by reading every device's gate voltage on the
-extracted pixel against the process specification's ratings. Each case that held is listed below with its fix and the
+extracted pixel against the process specification's ratings, and case 33 by putting short GATE
+pulses on an armed pixel. Each case that held is listed below with its fix and the
 testbench or run that covers it. Rows and figures named in the last column are in
 ``signoff/aqc.toml`` (the project's rows) or in the locked limits. Where a case is not covered yet,
 its entry in ``signoff/pending`` says so.
@@ -298,3 +299,8 @@ its entry in ``signoff/pending`` says so.
      - serious
      - Rated L throughout, YB sense behind a pass gate. X and XB still overshoot (3.88 V).
      - ``ratings`` (hv_gate_max, hv_short_full_swing)
+  * - 33
+    - A GATE pulse near 0.4 ns on an armed pixel gave a count with no photon (ss_cold 85 C).
+    - minor
+    - F is also held clear while QOFF is low, through the runt quench.
+    - ``sequence`` (0.29 ns, 0.44 ns), ``seq_function``, ``make gate-pulses``

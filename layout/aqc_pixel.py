@@ -32,8 +32,8 @@ def aqc_pixel():
     # channel tracks between the shifters and the sequencer
     track_q, track_rlate, track_start, track_vias = (row3 - CHANNEL + offset for offset in (0.47, 1.07, 1.67, 2.62))
 
-    # above the sequencer, beside the taller timer
-    over_det, over_tend, over_roff = (row3 + seq.height + offset for offset in (0.5, 1.07, 1.9))
+    # above the sequencer, beside the taller timer, DET runs above TEND's run from the timer
+    over_det, over_roff = (row3 + seq.height + offset for offset in (1.17, 1.9))
 
     def stub(x, y0, y1):
         block.vwire("metal2", x, y0, y1, 0.2)
@@ -167,7 +167,7 @@ def aqc_pixel():
     # draw the supply straps across the cell, each over its own rails
     straps = {
         "VSS": [0.35, quench.point(0, 22.0)[1], row3 + 0.3, row3 + timer.height - 0.3],
-        "VDD": [det.pin("VDD")[1], quench.point(0, 0.3)[1], seq.point(0, 9.65)[1]],
+        "VDD": [det.pin("VDD")[1], quench.point(0, 0.3)[1], seq.point(0, 10.15)[1]],
         "VDDH": [quench.point(0, 15.5)[1]],
     }
     for net, levels in straps.items():

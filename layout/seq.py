@@ -14,16 +14,18 @@ PMOS_A = [
     (17, 3.6, "FSET_p1 QD FSET_p2 ROFF FSET_p1"),
     (20, 3.6, "FSET DET FSET_p2"),
     (22, 3.6, "FSET_p1 QI VDD"),
+    (24, 0.6, "VDD QOFF FB"),
 ]
 NMOS_A = [
     (2, 0.84, "VSS QI ZQ"),
     (6, 0.42, "VSS ZQ QD"),
     (8, 0.42, "VSS QI F FB VSS"),
     (11, 0.6, "ARM QD ARM_n1 FB VSS"),
-    (14, 0.6, "VSS FSET FB F VSS"),
+    (14, 0.6, "FB_n FSET FB F FB_n"),
     (17, 0.6, "VSS QD FSET_n1 ROFF FSET"),
     (20, 0.42, "VSS DET FSET"),
     (22, 0.42, "FSET QI VSS"),
+    (24, 0.6, "VSS QOFF FB_n QOFF VSS"),
 ]
 PMOS_B = [
     (0, 0.84, "VDD TEND TENDB"),
@@ -69,12 +71,13 @@ NMOS_B = [
 
 # track of each net, counted from the NMOS side of its channel
 TRACK_A = {
-    "DET": 0,
-    "QI": 1,
-    "ZQ": 2, "F": 2, "ROFF": 2,
-    "QD": 3,
-    "FB": 4,
-    "ARM": 5, "FSET": 5,
+    "FB_n": 0,
+    "DET": 1, "QOFF": 1,
+    "QI": 2,
+    "ZQ": 3, "F": 3, "ROFF": 3,
+    "QD": 4,
+    "FB": 5,
+    "ARM": 6, "FSET": 6,
 }
 TRACK_B = {
     "DET": 0, "RLATE": 0,
@@ -86,7 +89,7 @@ TRACK_B = {
 }
 
 # Metal2 columns: nets that climb from channel A to channel B, ports at the bottom and top edges, VSS strap
-CROSSINGS = {"FB": 23, "QD": 32, "ARM": 12, "DET": 0, "FSET": 44, "ROFF": 35, "QI": 36}
+CROSSINGS = {"FB": 23, "QD": 32, "ARM": 12, "DET": 0, "FSET": 44, "ROFF": 35, "QI": 36, "QOFF": 41}
 PORTS_BOTTOM = {"DET": 2, "ROFF": 23}
 PORTS_TOP = {"RLATE": 14, "GATE": 18, "R": 47, "TEND": 2, "QOFF": 42, "Q": 39, "OUT": 27, "START": 30}
 STRAP = 24

@@ -442,6 +442,41 @@ class GateHold(Folder):
             self.assertAlmostEqual(measure.gate_hold(self.waves(20, base))["sense_max_v"], peak, delta=1e-6)
 
 
+class GatePulse(Folder):
+    def signals(self, counts, rise=50.0, fall=50.3, anode=0.0, flag=1.2):
+        signals = count_signals([75], counts, anode=[(0, anode)], flag=[(0, flag)], reset=[(0, 0)])
+        signals["v(gate)"] = pwl([(0, 1.2), (30, 1.2), (30.05, 0), (rise - 0.05, 0), (rise + 0.05, 1.2),
+                                  (fall - 0.05, 1.2), (fall + 0.05, 0)])
+        return signals
+
+    def test_known_pulse_without_count(self):
+        figures = measure.gate_pulse(self.waves(85, self.signals([75.6])))
+        self.assertAlmostEqual(figures["pulse_ns"], 0.3, delta=0.005)
+        self.assertEqual((figures["armed"], figures["errors"]), (1.0, 0))
+
+    def test_count_after_pulse_is_unexplained(self):
+        figures = measure.gate_pulse(self.waves(85, self.signals([51.5, 75.6])))
+        self.assertEqual((figures["missed"], figures["unexplained"]), (0, 1))
+
+    def test_uncounted_photon_is_missed(self):
+        figures = measure.gate_pulse(self.waves(85, self.signals([])))
+        self.assertEqual((figures["missed"], figures["unexplained"]), (1, 0))
+
+    def test_unarmed_pixel_is_flagged(self):
+        self.assertEqual(measure.gate_pulse(self.waves(85, self.signals([75.6], flag=0.0)))["armed"], 0.0)
+        self.assertEqual(measure.gate_pulse(self.waves(85, self.signals([75.6], anode=0.5)))["armed"], 0.0)
+
+    def test_release_of_gate_is_not_the_pulse(self):
+        figures = measure.gate_pulse(self.waves(85, self.signals([75.6], rise=60.0, fall=60.7)))
+        self.assertAlmostEqual(figures["pulse_ns"], 0.7, delta=0.005)
+
+    def test_missing_pulse_fails(self):
+        signals = self.signals([75.6])
+        signals["v(gate)"] = pwl([(0, 1.2), (30, 1.2), (30.05, 0)])
+        with self.assertRaises(measure.WaveError):
+            measure.gate_pulse(self.waves(85, signals))
+
+
 class Main(Folder):
     def run_main(self, *args):
         out, err = io.StringIO(), io.StringIO()

@@ -13,21 +13,29 @@ VVDD vdd_src 0 PWL(0 0 2n {vdd})
 RVDD vdd_src vdd 2
 CVDD vdd 0 100p
 
-* script: arm, detect, hold, timer end, reset, gate, an aborted reset, and one more event
+* script: arm, detect, hold, timer end, reset, gate, an aborted reset, one more event, a gate on the
+* armed pixel and its reset, and a short gate pulse while Qd is still high
 * Each input follows the state that the rest of the pixel would give it, with the shifters and the
 * anode taken as about 1 ns each. In the aborted reset DET stays high until RLATE rises. QOFF is raised
-* ahead of the last timer end, so that TEND to R is the sequencer's own path.
-VGATE gate_src 0 PWL(0 {vdd} 10n {vdd} 10.1n 0 36n 0 36.1n {vdd} 42n {vdd} 42.1n 0)
+* ahead of the last timer end, so that TEND to R is the sequencer's own path. The short pulse ends
+* before QI can clear F, and the quench shifter's runt then holds QOFF low for 1 ns while the anode
+* rises through the trip. That must give no count, and a reset must follow.
+.param glitch=0.15n
+VGATE gate_src 0 PWL(0 {vdd} 10n {vdd} 10.1n 0 36n 0 36.1n {vdd} 42n {vdd} 42.1n 0
++ 92n 0 92.05n {vdd} 94n {vdd} 94.05n 0 97.5n 0 97.55n {vdd} {97.5n + glitch} {vdd} {97.55n + glitch} 0)
 VDET det_src 0 PWL(0 {vdd} 13n {vdd} 13.05n 0 20n 0 20.05n {vdd} 31n {vdd} 31.05n 0 38n 0 38.05n {vdd}
-+ 45n {vdd} 45.05n 0 50n 0 50.05n {vdd} 69n {vdd} 69.05n 0 76n 0 76.05n {vdd} 84.5n {vdd} 84.55n 0)
++ 45n {vdd} 45.05n 0 50n 0 50.05n {vdd} 69n {vdd} 69.05n 0 76n 0 76.05n {vdd} 84.5n {vdd} 84.55n 0
++ 98.7n 0 98.75n {vdd} 101.5n {vdd} 101.55n 0)
 VTEND tend_src 0 PWL(0 0 28n 0 28.05n {vdd} 28.6n {vdd} 28.65n 0 56n 0 56.05n {vdd} 56.6n {vdd} 56.65n 0
 + 66n 0 66.05n {vdd} 66.6n {vdd} 66.65n 0 82n 0 82.05n {vdd} 82.6n {vdd} 82.65n 0)
 VQOFF qoff_src 0 PWL(0 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 29n 0 29.05n {vdd} 37n {vdd} 37.05n 0
 + 43n 0 43.05n {vdd} 51n {vdd} 51.05n 0 57n 0 57.05n {vdd} 61.5n {vdd} 61.55n 0 67n 0 67.05n {vdd}
-+ 77n {vdd} 77.05n 0 80n 0 80.05n {vdd})
++ 77n {vdd} 77.05n 0 80n 0 80.05n {vdd} 92.3n {vdd} 92.35n 0 94.3n 0 94.35n {vdd} 97.8n {vdd} 97.85n 0
++ 98.8n 0 98.85n {vdd})
 VROFF roff_src 0 PWL(0 {vdd} 12n {vdd} 12.05n 0 14.5n 0 14.55n {vdd} 30n {vdd} 30.05n 0 32.5n 0 32.55n {vdd}
 + 44n {vdd} 44.05n 0 46.5n 0 46.55n {vdd} 58n {vdd} 58.05n 0 60.5n 0 60.55n {vdd} 68n {vdd} 68.05n 0
-+ 70.5n 0 70.55n {vdd} 83.5n {vdd} 83.55n 0 86n 0 86.05n {vdd})
++ 70.5n 0 70.55n {vdd} 83.5n {vdd} 83.55n 0 86n 0 86.05n {vdd} 95.5n {vdd} 95.55n 0 97n 0 97.05n {vdd}
++ 99.5n {vdd} 99.55n 0 102n 0 102.05n {vdd})
 VRLATE rlate_src 0 PWL(0 0 13.6n 0 13.65n {vdd} 14.5n {vdd} 14.55n 0 31.6n 0 31.65n {vdd} 32.5n {vdd} 32.55n 0
 + 45.6n 0 45.65n {vdd} 46.5n {vdd} 46.55n 0 59.5n 0 59.55n {vdd} 60.5n {vdd} 60.55n 0
 + 69.6n 0 69.65n {vdd} 70.5n {vdd} 70.55n 0 85.1n 0 85.15n {vdd} 86n {vdd} 86.05n 0)
@@ -70,14 +78,14 @@ let half = vdd_level / 2
 let margin = 0.1 * vdd_level
 
 * run the script
-tran 20p 90n 0 20p uic
+tran 20p 104.5n 0 20p uic
 
 * check Q, R, START and OUT at each instant, each within 10% of its rail
-compose check_ns values 8 11.8 16 21.8 26 29.8 34 39.5 43.8 48 53 57.8 60.2 62.5 67.8 72 78.5 83 88
-compose expect_q values 1 0 0 1 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0
-compose expect_r values 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0
-compose expect_start values 0 0 0 1 1 0 0 0 0 0 1 0 1 1 0 0 1 0 0
-compose expect_out values 0 0 0 1 1 0 0 0 0 0 1 0 1 1 0 0 1 0 0
+compose check_ns values 8 11.8 16 21.8 26 29.8 34 39.5 43.8 48 53 57.8 60.2 62.5 67.8 72 78.5 83 88 93.5 95.3 97.3 100.3 103.5
+compose expect_q values 1 0 0 1 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 0 0
+compose expect_r values 0 1 0 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 1 0 1 0
+compose expect_start values 0 0 0 1 1 0 0 0 0 0 1 0 1 1 0 0 1 0 0 0 0 0 0 0
+compose expect_out values 0 0 0 1 1 0 0 0 0 0 1 0 1 1 0 0 1 0 0 0 0 0 0 0
 let errors = 0
 let index = 0
 while index < length(check_ns)

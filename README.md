@@ -44,15 +44,15 @@ testbench's netlist holds the extracted blocks beside it.
 |---|---|---|---|---|
 | Detection delay, avalanche 50% to DET 50% | 1.5 ns or less | 0.42 ns | ss_cold, 27 C | extracted |
 | Quench, DET 50% to anode within 10% of VDDH | 3 ns or less (stretch 1.5 ns) | 1.66 ns | ss_cold, 85 C | extracted |
-| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.75 ns | ss_cold, 85 C | extracted |
-| Dead time at V_DT = 1.08 V | 10 ns or less | 8.56 ns | ss_cold, 85 C | extracted |
+| Reset, TEND 50% to anode below 125 mV | 4 ns or less | 3.80 ns | ss_cold, 85 C | extracted |
+| Dead time at V_DT = 1.08 V | 10 ns or less | 8.61 ns | ss_cold, 85 C | extracted |
 | Dead time at V_DT = 0 V | 100 ns or more | 138 ns (up to 581 ns) | ff_hot, 85 C | extracted |
-| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.08% | tt | extracted |
-| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 43.1 uA | tt | extracted |
+| Dead-time mismatch sigma/mean at 50 ns, 50 samples | 5% or less | 1.17% | tt | extracted |
+| Supply current, 10 Mcount/s, 20 ns dead time | 300 uA or less | 43.3 uA | tt | extracted |
 | Photon train, 2 us with a gated window | 0 errors | 0 | tt | extracted |
 | Scripted sequence cases | 0 errors | 0 | every point | extracted |
-| Start-up to armed, either supply first | 1000 ns or less | 517 ns | ss_cold, -20 C | extracted |
-| Model against transistors, detection delay | 10% or less | 6.4% | ss_cold | model, against extracted |
+| Start-up to armed, either supply first | 1000 ns or less | 456 ns | ss_cold, 27 C | extracted |
+| Model against transistors, detection delay | 10% or less | 7.5% | ss_cold | model, against extracted |
 | Jitter, model estimate from .noise | stretch 20 ps | 0.105 ps (estimate) | ff_hot | model, .noise on extracted |
 | Mask logic, self-checking testbench | 0 failures | 0 | RTL in Icarus | RTL |
 | Mask logic, reset test | 0 unknown outputs | 0 | RTL in Icarus | RTL |
@@ -80,11 +80,11 @@ budgets:
 | Synthesised mask logic on the pixel: masked silent, unmasked counting, mask set in a hold | 0 errors | 0 | every corner | extracted, kit cells from their SPICE |
 | Photon gated off in a 1 us hold | 0 errors | 0 | every point | extracted |
 | Quench at VDD 1.08 V, VDDH 3.63 V | 3 ns or less | 1.84 ns | ss, 85 C | extracted |
-| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.61 ns | ss, 85 C | extracted |
-| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.43 ns | ss, 85 C | extracted |
-| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.90, 2.32, 4.89 ns | ff, 85 C | extracted |
+| Reset at VDD 1.08 V, VDDH 3.63 V | 4 ns or less | 3.66 ns | ss, 85 C | extracted |
+| Dead time at V_DT = 1.08 V, VDD 1.08 V, VDDH 3.63 V | 10 ns or less | 8.47 ns | ss, 85 C | extracted |
+| Quench, reset and short dead time at VDD 1.32 V, VDDH 2.97 V | as above | 0.91, 2.34, 4.91 ns | ff, 85 C | extracted |
 | Scripted sequence cases at both supply crossings | 0 errors | 0 | ss and ff, -20 C and 85 C | extracted |
-| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.68, 3.79, 8.65 ns | ss_cold, 85 C | extracted |
+| Quench, reset and short dead time, 30 mismatch samples | 3, 4, 10 ns in every sample | 1.69, 3.83, 8.70 ns | ss_cold, 85 C | extracted |
 | det: anode step 50% to DET 50% | 0.5 ns or less | 0.33 ns | ss_cold, 27 C | extracted det, schematic seq as its load |
 | switch: RLATE delay over the anode's fall to the trip | 1.7 or more | 2.12 | ff_hot, 85 C | extracted |
 | timer: START to TEND at V_DT = 1.08 V | 5 ns or less | 4.28 ns | ss_cold, 85 C (also run at ss with bcs passives) | extracted |
@@ -98,10 +98,10 @@ their edges, and other hv nodes by up to 0.15 V, so at VDDH 3.63 V the worst hv 
 of the supply range. At VDDH 3.3 V (tt) it is 3.56 V. Three attempts are recorded in
 `doc/failures.md`, and both rows stand in `signoff/pending`.
 
-The stretch quench of 1.5 ns is missed at ss_cold (1.52 ns to 1.66 ns) and at the VDD 1.08 V, VDDH
+The stretch quench of 1.5 ns is missed at ss_cold (1.53 ns to 1.66 ns) and at the VDD 1.08 V, VDDH
 3.63 V crossing (1.84 ns); it gates nothing. Two figures are printed with no row. The re-arm lag,
 from the anode at 125 mV to R_H below 0.5 V, is 1.39 ns at worst (`event`, ss_cold, 85 C), and a
-photon at the restored anode plus 0.2 ns is counted within 0.92 ns (`sequence`, ss_cold, -20 C).
+photon at the restored anode plus 0.2 ns is counted within 0.95 ns (`sequence`, ss_cold, 27 C).
 The block testbenches were also run once at the crossings that the specification's ranges allow,
 outside CI (`doc/crossings.md`, `make crossings`).
 
@@ -110,8 +110,8 @@ each corner: the detector's trip and delay and its anode load, the timer's curre
 the charge that its sink takes and its trigger's delay, and the delays of seq, lshift and switch.
 Each block testbench carries the wire loads between the blocks that the extracted top gives in the
 same run. In that run the testbench also simulates the extracted pixel's `event`. The model's
-detection delay is within 0.9% of the pixel's at tt and 6.4% at ss_cold. Its dead time at
-V_DT = 1.08 V is within 2.2% at the three corners, and on a 12-photon train at tt both count 9.
+detection delay is within 0.9% of the pixel's at tt and 7.5% at ss_cold. Its dead time at
+V_DT = 1.08 V is within 2.5% at the three corners, and on a 12-photon train at tt both count 9.
 The jitter estimate is the circuit's own: 0.53 mV to 0.55 mV rms at SENSE from `.noise`, over
 SENSE's slope of 5.0 V/ns to 5.8 V/ns at the trip. It leaves out the diode's avalanche build-up,
 which the bench SPAD does not model. `make model-record` writes the model at all nine corner and
@@ -143,11 +143,11 @@ which is the wiring that the estimate stood for (`make wire-loads`, which runs
 | QN_H | 6 | 6.3 | 1.3 |
 | R_H | 6 | 11.8 | 3.1 |
 | RLATE | 3 | 18.7 | 11.0 |
-| DET | 3 | 15.2 | 7.9 |
-| QOFF | 4 | 4.8 | 2.3 |
-| ROFF | 4 | 16.2 | 7.1 |
+| DET | 3 | 15.7 | 8.1 |
+| QOFF | 4 | 8.6 | 2.5 |
+| ROFF | 4 | 16.4 | 7.0 |
 | START | 3 | 8.8 | 4.7 |
-| TEND | 3 | 11.9 | 6.1 |
+| TEND | 3 | 11.4 | 5.6 |
 | VDT | 5 | 6.7 | 1.9 |
 
 The anode and the switch gates come out below their estimates, because the floorplan keeps the
@@ -217,6 +217,7 @@ These targets are run outside CI, and their records are committed:
 | `make model-record` | the model testbench at every corner and temperature and the pixel's dead time at seven V_DT, into `doc/data/model_*.csv` |
 | `make count-rate` | Poisson trains at four photon rates on the transistor pixel at tt, with the model's count on the same photons, into `doc/data/count_rate.csv` |
 | `make slow-ramps` | `startup_gated` with 10 us supply ramps in either order at every corner, -20 C and 85 C, into `doc/slow_ramps.md` |
+| `make gate-pulses` | one GATE pulse on an armed pixel, 0.15 ns to 0.7 ns wide, at tt 27 C, ss_cold 85 C and ff_hot -20 C, into `doc/gate_pulses.md` |
 | `make wire-loads` | each net's estimated wire load against the extracted top's, printed for the table above |
 | `make datasheet` | the datasheet's curves from those records and one `event` run (matplotlib from PyPI into `build/pyplot`) |
 
@@ -245,7 +246,7 @@ their schematic names as labels.
 | det | 12.8 by 12.8 | `signoff/det.toml` |
 | switch | 23.3 by 14.9 | `signoff/switch.toml` |
 | timer | 22.5 by 23.7 | `signoff/timer.toml` |
-| seq | 26.5 by 19.1 | `signoff/seq.toml` |
+| seq | 26.5 by 19.6 | `signoff/seq.toml` |
 | lshift, placed twice | 28.6 by 22.5 | `signoff/lshift.toml` |
 | aqc_pixel | 57.2 by 65.3 | `signoff/aqc_pixel.toml` |
 
@@ -295,7 +296,8 @@ drive. RLATE ends R and enables the set, so that avalanche is counted and quench
 sequencer's slow time-out t_R remains only as the last resort.
 
 GATE high holds Q high and H cleared: the anode sits at VDDH and nothing is counted. Releasing GATE
-runs a reset.
+runs a reset. A GATE pulse too short for QI to clear F can still fire the quench shifter and lift the
+anode through the trip, so F is also held clear while QOFF is low, and the lift is reset uncounted.
 
 The pixel's GATE input comes from the mask logic (`rtl/pixel_ctrl.sv`), which ORs the column's GATE
 line with a mask latch. The latch loads from a one-bit stage of a serial chain (SDI to SDO, clocked
@@ -308,7 +310,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | H | hold latch, set by DET and not GATE and not TEND and (not Qd, or F, or RLATE), cleared by TEND or GATE (clear wins) |
 | Q | H or GATE, passed to the quench shifter only while ROFF is high |
 | Qd | H or GATE with a fast rise and a slow fall (t_R) |
-| F | re-arm flag, set by DET low while H and GATE are low and ROFF or Qd is low, cleared by H or GATE |
+| F | re-arm flag, set by DET low while H and GATE are low and ROFF or Qd is low, cleared by H or GATE and held clear while QOFF is low |
 | R | Qd and QOFF and not (H or GATE) and not F and not RLATE |
 | START, OUT | H |
 
@@ -327,7 +329,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `benches/model/` | the decks that the `model` testbench runs |
 | `rtl/` | the mask logic `pixel_ctrl.sv`, its testbenches and its synthesis script (`make logic`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and script (`make flow`) |
-| `curves/` | the configurations of the count-rate and slow-ramp records (`make count-rate`, `make slow-ramps`), kept out of `signoff/` |
+| `curves/` | the configurations of the count-rate, slow-ramp and GATE-pulse records (`make count-rate`, `make slow-ramps`, `make gate-pulses`), kept out of `signoff/` |
 | `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings, count-rate and slow-ramp records' writers, the wire-load comparison, the datasheet's plots and the run-time summary |
 | `doc/` | the datasheet with its curves and records (`doc/data/`), the design review table, the design failures met, the crossings and slow-ramp records, and the layout pictures |
 | `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
@@ -341,7 +343,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `matching` | one photon at the V_DT that gives 50 ns at tt, 50 mismatch samples | dead time |
 | `power` | a photon every 100 ns at the V_DT that gives 20 ns at tt | mean current from VDD and VDDH over ten events |
 | `train` | a seeded Poisson train at 25 Mcount/s for 2 us, gated off from 1.2 us to 1.4 us | errors |
-| `sequence` | gate release, photons in hold, in reset early, midway and late before the trip and just after it, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset with a photon gated off, a GATE pulse shorter than the reset, a 0.8 ns GATE pulse 0.3 ns after R_H rises | errors, latency and avalanche charge of photons in the reset before the trip, latency of the re-armed photon |
+| `sequence` | gate release, photons in hold, in reset early, midway and late before the trip and just after it, at the restored anode plus 0.2 ns, a burst, GATE in hold and in reset with a photon gated off, a GATE pulse shorter than the reset, a 0.8 ns GATE pulse 0.3 ns after R_H rises, GATE pulses of 0.29 ns and 0.44 ns on an armed pixel | errors, latency and avalanche charge of photons in the reset before the trip, latency of the re-armed photon |
 | `gate_hold` | a photon before, in and after a 1 us GATE hold | errors, highest SENSE level |
 | `startup` | `benches/startup.py`: three runs, each a pixel of its own: VDDH first with both shifters forced on, the same forced off, VDD first with a photon before VDDH | time to armed, VDDH current while VDD is absent |
 | `startup_gated` | each supply first, VDD ramped over 1 us, GATE held high until both are up and then released | OUT edges during the ramps, time to armed after GATE falls |
@@ -365,17 +367,14 @@ way belongs to that avalanche and needs no count of its own.
 of the specification is built, and every binding row is met on the extracted pixel. The list holds
 three rows. Two are the project's gate-voltage rows at VDDH 3.63 V, missed at 3.88 V (ff_hot, -20 C)
 and 3.87 V (ss, 85 C, VDD 1.08 V) against 3.63 V. The third is the stretch quench of 1.5 ns, missed
-at ss_cold (1.52 ns to 1.66 ns) and at the VDD 1.08 V, VDDH 3.63 V crossing (1.84 ns). The four-pixel
+at ss_cold (1.53 ns to 1.66 ns) and at the VDD 1.08 V, VDDH 3.63 V crossing (1.84 ns). The four-pixel
 group with a shared timer bias, which the specification names as later work, is not built.
 
 The thin-oxide OFF gate's XM41 sees up to 1.78 V across its gate at ff, when YLO undershoots VSS,
 against the 1.65 V of the sg13_lv rating (`ratings`, ff_hot, -20 C, extracted). No row judges
 thin-oxide gates yet.
 
-One record outside CI holds a simulator stop. In `make model-record` the long-hold run at ff_hot
-85 C and V_DT = 0.7 V stopped with 'timestep too small' near the end of the hold, so that point has
-no transistor value (`doc/data/model_dead_time.csv`). The count-rate record's four trains give no
-count error (`make count-rate`, extracted).
+The count-rate record's four trains give no count error (`make count-rate`, extracted).
 
 Four faults are planted, each a patch applied to a copy of the project, and `signoff run` must
 catch each one:

@@ -19,13 +19,13 @@ Cells: det (extracted layout), seq (extracted layout).
 
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| delay_ns | 0.3161 | 0.2272 | 0.3586 | 0.1955 |
-| rise_ns | 0.2736 | 0.1966 | 0.3261 | 0.1561 |
-| fall_ns | 0.2459 | 0.2165 | 0.3462 | 0.1611 |
+| delay_ns | 0.3182 | 0.2293 | 0.362 | 0.1969 |
+| rise_ns | 0.2757 | 0.1987 | 0.3296 | 0.1575 |
+| fall_ns | 0.2467 | 0.2174 | 0.3476 | 0.1618 |
 | trip_v | 0.4874 | 0.3623 | 0.3842 | 0.4536 |
 | anode_trip_v | 0.4876 | 0.3624 | 0.3844 | 0.4538 |
 | sense_max_v | 0.8486 | 1.036 | 0.9291 | 0.9627 |
-| run time (s) | 5 | 4 | 6 | 6 |
+| run time (s) | 4 | 4 | 4 | 4 |
 
 ### lshift
 
@@ -39,7 +39,7 @@ Cells: lshift (extracted layout).
 | y_fall_ns | 0.459 | 0.5552 | 0.7488 | 0.3436 |
 | yb_rise_ns | 0.3303 | 0.3934 | 0.5395 | 0.2466 |
 | off_rise_ns | 0.823 | 1.035 | 1.38 | 0.6232 |
-| run time (s) | 12 | 11 | 13 | 13 |
+| run time (s) | 9 | 9 | 9 | 9 |
 
 ### seq
 
@@ -48,11 +48,11 @@ Cells: seq (extracted layout).
 | figure | ss_cold_high | ff_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
 | errors | 0 | 0 | 0 | 0 |
-| det_to_q_ns | 0.3116 | 0.3159 | 0.5125 | 0.2099 |
-| det_to_out_ns | 0.2381 | 0.2428 | 0.3955 | 0.1597 |
-| abort_ns | 0.2311 | 0.253 | 0.3954 | 0.1635 |
-| tend_to_r_ns | 0.4041 | 0.4223 | 0.6812 | 0.278 |
-| run time (s) | 12 | 14 | 13 | 16 |
+| det_to_q_ns | 0.3128 | 0.317 | 0.5149 | 0.2107 |
+| det_to_out_ns | 0.239 | 0.2437 | 0.3968 | 0.1605 |
+| abort_ns | 0.2311 | 0.253 | 0.3953 | 0.1635 |
+| tend_to_r_ns | 0.4059 | 0.4238 | 0.6834 | 0.2789 |
+| run time (s) | 12 | 11 | 12 | 13 |
 
 ### switch
 
@@ -66,7 +66,7 @@ Cells: switch (extracted layout).
 | trip_ns | 0.3889 | 0.4523 | 0.5639 | 0.3063 |
 | rlate_ns | 0.9706 | 1.022 | 1.306 | 0.752 |
 | rlate_margin | 2.496 | 2.26 | 2.315 | 2.455 |
-| run time (s) | 2 | 2 | 2 | 2 |
+| run time (s) | 1 | 1 | 1 | 1 |
 
 ### timer
 
@@ -81,7 +81,7 @@ Cells: timer (extracted layout).
 | ramp_0v29_ns | 122 | 18.59 | 47.07 | 37.87 |
 | delay_1v08_ns | 2.561 | 2.848 | 3.929 | 1.947 |
 | ramp_1v08_ns | 0.8472 | 0.7241 | 1.131 | 0.6018 |
-| run time (s) | 5 | 6 | 5 | 6 |
+| run time (s) | 4 | 4 | 5 | 5 |
 
 ## Rows
 
@@ -89,7 +89,7 @@ The rows of crossings/crossings.toml, as signoff judged them.
 
 | row | figure | result |
 |---|---|---|
-| det_delay | det.delay_ns | met: 0.3585671 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.19554 to 0.35857 |
+| det_delay | det.delay_ns | met: 0.3620277 ns (at most 0.5) at ss_bcs_hot; 4 values from 0.19691 to 0.36203 |
 | det_sense_level | det.sense_max_v | met: 1.03653 V (at most 1.32) at ff_hot_low; 4 values from 0.84864 to 1.0365 |
 | lshift_quench_edge | lshift.yb_fall_ns | met: 0.7822746 ns (at most 0.8) at ss_bcs_hot; 4 values from 0.3569 to 0.78227 |
 | switch_replica_margin | switch.rlate_margin | met: 2.259493 (at least 1.7) at ff_hot_low; 4 values from 2.2595 to 2.4956 |

@@ -72,9 +72,9 @@ GATE must stay high until both supplies are up. With GATE low, OUT rises while V
 middle: with either supply first and VDD ramped over 1 us at tt, each pixel gave one OUT edge with no
 photon as VDD passed half its level (`startup_gated` with GATE tied low at tt, extracted, a run
 outside CI). With GATE held high through ramps of about 1 us, no OUT edge appears at any of the
-three corners, and the pixel is armed 2.2 ns to 3.7 ns after GATE falls (`startup_gated`, row
+three corners, and the pixel is armed 2.3 ns to 3.8 ns after GATE falls (`startup_gated`, row
 startup_gated, extracted). With both supplies ramped over 10 us in either order, at every corner at
--20 C and 85 C, no OUT edge appears either, and the pixel is armed 1.8 ns to 4.1 ns after GATE falls
+-20 C and 85 C, no OUT edge appears either, and the pixel is armed 1.9 ns to 4.2 ns after GATE falls
 (`make slow-ramps`, `doc/slow_ramps.md`, extracted).
 
 Apply VDDH before the SPAD bias. With the SPAD biased and VDDH absent, the quench PMOS's drain
@@ -88,7 +88,7 @@ at tt and 4.03 V at ff_hot, in `mask`, extracted). Ramp the bias over 1 us or mo
 coupled current is then about 3 uA, which the quench PMOS holds at VDDH (an estimate from 0.25 pF times 12.5 V over
 1 us, not simulated).
 
-With GATE low during the ramps, the pixel still ends armed within 517 ns of the second supply
+With GATE low during the ramps, the pixel still ends armed within 456 ns of the second supply
 reaching 90% of its level at V_DT = 0 V, either supply first (`startup`, extracted, ss_cold -20 C),
 but OUT can give edges with no photon meanwhile.
 
@@ -106,7 +106,12 @@ and quenched within 1.74 ns, with at most 5.59 pC through the diode (`sequence`,
 reset path ends such a reset early, with a delay that tracks both supplies.
 
 GATE high holds the anode at VDDH, and nothing is counted. Releasing GATE runs a reset, and the
-pixel is armed a few nanoseconds later.
+pixel is armed a few nanoseconds later. A GATE pulse of any width on an armed pixel gives no count:
+a pulse too short to clear the re-arm flag can still turn the quench PMOS on for a moment and lift
+the anode through the trip, so the flag is held clear while the quench shifter reports its PMOS on,
+and that lift is reset instead. Pulses from 0.15 ns to 0.7 ns at the source, through a kit
+sg13g2_buf_1, gave no count and left the next photon counted at tt 27 C, ss_cold 85 C and ff_hot
+-20 C (`make gate-pulses`, `doc/gate_pulses.md`, extracted).
 
 ## Characteristics
 
@@ -116,27 +121,27 @@ figure is from `signoff run signoff/aqc.toml`.
 
 | parameter | condition | min | typ (tt, 27 C) | max | unit | testbench | source |
 |---|---|---|---|---|---|---|---|
-| Detection delay, avalanche 50% to DET 50% | | 0.222 | 0.298 | 0.416 | ns | `event` | extracted |
+| Detection delay, avalanche 50% to DET 50% | | 0.224 | 0.301 | 0.421 | ns | `event` | extracted |
 | Quench, DET 50% to anode within 10% of VDDH | | 0.85 | 1.17 | 1.66 | ns | `event` | extracted |
 | Quench at the supply crossings | VDD 1.08 V, VDDH 3.63 V | | | 1.84 | ns | `event` | extracted |
-| Reset, TEND 50% to anode below 125 mV | | 1.72 | 2.46 | 3.75 | ns | `event` | extracted |
-| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.72 | 5.48 | 8.56 | ns | `event` | extracted |
+| Reset, TEND 50% to anode below 125 mV | | 1.73 | 2.49 | 3.80 | ns | `event` | extracted |
+| Dead time, DET 50% to anode below 125 mV | V_DT = 1.08 V | 3.73 | 5.51 | 8.61 | ns | `event` | extracted |
 | Dead time | V_DT = 0 V | 138 | 255 | 581 | ns | `hold_long` | extracted |
-| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.08 | | % | `matching` | extracted |
+| Dead-time mismatch, sigma over mean | 50 ns at tt, 50 samples | | 1.17 | | % | `matching` | extracted |
 | Re-arm lag, anode at 125 mV to R_H below 0.5 V | | 0.58 | 0.87 | 1.39 | ns | `event` | extracted |
 | Photon in the reset before the trip, to its OUT edge | | 0.73 | 1.09 | 1.74 | ns | `sequence` | extracted |
 | Avalanche charge of that photon | | 3.76 | 4.43 | 5.21 | pC | `sequence` | extracted |
 | The same at VDD 1.08 V, VDDH 3.63 V | | | | 1.50, 5.59 | ns, pC | `sequence` | extracted |
 | VDDH charge per event with both switches on | | | 0 | 0 | pC | `event` | extracted |
-| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 43.1 | | uA | `power` | extracted |
-| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 110 | 218 | 517 | ns | `startup` | extracted |
+| Supply current, both supplies | 10 Mcount/s, 20 ns dead time | | 43.3 | | uA | `power` | extracted |
+| Start-up to armed, either supply first | V_DT = 0 V, GATE low | 107 | 218 | 456 | ns | `startup` | extracted |
 | VDDH current while VDD is absent | | 0.028 | 0.032 | 0.96 | uA | `startup` | extracted |
 | Highest SENSE level | 1 us GATE hold included | 0.89 | 1.00 | 1.11 | V | `gate_hold` | extracted |
 | Largest hv gate voltage, \|VGS\|, \|VGD\| or \|VGB\| | start-up and two photons, VDDH 3.3 V | | 3.56 | | V | `ratings` | extracted |
 | The same | VDDH 3.63 V | 3.87 | | 3.88 | V | `ratings` | extracted |
 | Mask update SCLK edge to the pixel's GATE pin | | 0.22 | 0.30 | 0.48 | ns | `mask` | extracted, kit cells |
 | Jitter, circuit only, rms | estimate from `.noise` | 0.094 | 0.097 | 0.105 | ps | `model` | model |
-| Model against transistors, detection delay | | 0.94 | 0.94 | 6.4 | % | `model` | model, extracted |
+| Model against transistors, detection delay | | 0.95 | 0.95 | 7.5 | % | `model` | model, extracted |
 | Mask logic setup slack at 50 MHz, 5% derate | slow Liberty | 0.155 | | | ns | `flow` | routed |
 | Mask logic hold slack, 5% derate | fast Liberty | 0.201 | | | ns | `flow` | routed |
 
@@ -161,9 +166,7 @@ the points are the transistor pixel's one-photon runs (`hold_long` at each V_DT,
 1.08 V). Both are extracted: each block run simulates the block's own layout with the wire loads of
 the extracted top, and the pixel runs are the flat extraction of the whole pixel (`make
 model-record`, `doc/data/model_dead_time.csv`). The model is within 1.6% of the transistors from
-0 V to 0.3 V, within 2.3% from 0.4 V to 1.08 V, and within 3.8% at 0.7 V. At ff_hot 85 C and
-0.7 V ngspice stopped the transistor run with 'timestep too small' near the end of the hold, so that point
-has no transistor value.
+0 V to 0.3 V, within 2.5% from 0.4 V to 1.08 V, and within 3.4% at 0.7 V.
 
 V_DT cannot be set from one number for every chip. To set a dead time, take the V_DT that the
 model gives at your corner and temperature, and trim it on the part. The model's V_DT for 20, 50
@@ -175,10 +178,10 @@ and 100 ns (`make model-record`, `doc/data/model_corners.csv`, extracted):
 | tt | 27 | 0.406 V | 0.297 V | 0.237 V |
 | tt | 85 | 0.396 V | 0.266 V | 0.192 V |
 | ss_cold | -20 | 0.481 V | 0.375 V | 0.324 V |
-| ss_cold | 27 | 0.480 V | 0.355 V | 0.296 V |
+| ss_cold | 27 | 0.480 V | 0.355 V | 0.295 V |
 | ss_cold | 85 | 0.474 V | 0.325 V | 0.255 V |
 | ff_hot | -20 | 0.353 V | 0.263 V | 0.198 V |
-| ff_hot | 27 | 0.344 V | 0.239 V | 0.162 V |
+| ff_hot | 27 | 0.344 V | 0.238 V | 0.162 V |
 | ff_hot | 85 | 0.329 V | 0.203 V | 0.112 V |
 
 At V_DT = 0 V a minimum current alone sets the hold, and the dead time is at least 138.0 ns at every
@@ -259,6 +262,6 @@ to 0.25 V at their edges, and other hv nodes by up to 0.15 V. At VDDH 3.3 V the 
 (tt). Every hv device whose gate swings the whole VDDH is drawn at the rated L. The thin-oxide OFF
 gate's XM41 sees up to 1.78 V at ff, -20 C, against the 1.65 V of its rating.
 
-The stretch quench of 1.5 ns is missed at ss_cold (1.52 ns to 1.66 ns) and at VDD 1.08 V with VDDH 3.63 V
+The stretch quench of 1.5 ns is missed at ss_cold (1.53 ns to 1.66 ns) and at VDD 1.08 V with VDDH 3.63 V
 (1.84 ns at ss, 85 C), both extracted; it gates nothing. The four-pixel group with a shared timer
 bias is not built. `signoff/pending` lists every open item.

@@ -170,6 +170,19 @@ and the wiring raised it. XM83 now pulls OUT down while GATE is high, so a gated
 in any transient, power-up included: OUT now peaks at 0.38 V during that ramp (`mask`, ss_cold,
 extracted).
 
+**A GATE pulse of about 0.4 ns on an armed pixel gave a count with no photon (extracted pixel,
+ss_cold 85 C).** `make gate-pulses` found it at 0.385 ns and from 0.426 ns to 0.465 ns at the pin,
+and at no width at tt 27 C or ff_hot -20 C in 10 ps steps. QI fell again before it had cleared F,
+while the quench shifter stretched Q's runt into a quench pulse that lifted the anode to 1.2 V. DET
+rose with F still set, so H set and OUT counted. A lift that stayed below the trip left the anode at
+0.25 V with no reset. F is now also held clear while QOFF is low, through a QOFF pull-up on FB and a
+QOFF foot under its pull-down. The sweep then gives no count at any width at the three corners. A
+further run with source pulses from 0.08 ns to 0.14 ns gave none either; at ss_cold 85 C those below
+0.12 ns did not reach half VDD at the pin. The two pulses in `sequence` (0.29 ns and 0.44 ns, with the kit buffer's edges)
+gave no count on the old pixel either, because the window is about 40 ps wide and moves with the
+fixture's supplies and clamp bias. They stay as cases. The sequencer grew by one routing track
+(19.6 um high, 0.5 um more), inside the timer's height.
+
 ## Layout
 
 **Only the first PCell of a block reached the GDS.** KLayout writes only the PCell variants that are
@@ -301,6 +314,12 @@ vddh, as the timer's Schmitt trigger tripped: the step control had accepted a 0.
 regenerative edge. trtol=1 or a 0.1 ns step limit ran it, and both testbenches that ramp the
 supplies carry trtol=1.
 
+**`hold_long` stopped at ss_cold 27 C with 'timestep too small' at node vdd, 539 ns into the run,**
+once the sequencer had its extra track and devices (`make signoff`, extracted). The stop came at the
+timer's end after the 0 V hold, a regenerative edge, with the 0.2 ns step limit. The testbench now
+carries trtol=1, as the supply-ramp testbenches do, and runs at every corner (517 ns dead time at
+that point). A 0.1 ns step limit also ran it, but took 40% longer.
+
 **The summed simulation time of CI rose over its 9000 s budget in one run** after the shifters were
 redrawn: 10692 s in a fresh clone's `.ci/run` on 8 cores (1676 s wall), against 7223 s before. The
 extracted pixel has 378 devices instead of 342, most of them the fingers of the wider lv input
@@ -316,6 +335,7 @@ small' at node vdd, 29.1 ns into the run, near the end of the hold (`make model-
 after the shifters were redrawn). The run outside CI uses the testbench's 0.2 ns step limit, which
 the earlier stops of this kind also met at a regenerative edge. `model/record.py` now writes such a
 point with no transistor value and the note 'simulator stop', and the datasheet's plot leaves it out.
+Since `hold_long` carries trtol=1 (above), that point runs to the end.
 
 **The gate-voltage testbench first found the reset NMOS at 4.12 V** (ff_hot -20 C), gate R_H low
 against an anode at 4.1 V. The SPAD bias rose in 10 ns with the supplies and lifted the anode above

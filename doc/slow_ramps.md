@@ -10,19 +10,19 @@ extracted whole from its layout (capacitance only).
 
 The record was made by `make slow-ramps` (`python3 tools/slow_ramps.py`), which runs
 
-    signoff sim curves/ramps.toml startup_gated --corner tt,ss_cold,ff_hot --at temp=-20,85 -j 3 --out build/records/slow_ramps
+    signoff sim curves/ramps.toml startup_gated --corner tt,ss_cold,ff_hot --at temp=-20,85 -j 2 --out build/records/slow_ramps
 
 | corner | temperature (C) | order | OUT edges | armed after GATE falls (ns) | simulator stop |
 |---|---|---|---|---|---|
-| tt | -20 | VDDH first | 0 | 2.45 | |
-| tt | -20 | VDD first | 0 | 2.45 | |
-| tt | 85 | VDDH first | 0 | 2.90 | |
-| tt | 85 | VDD first | 0 | 2.90 | |
-| ss_cold | -20 | VDDH first | 0 | 3.70 | |
-| ss_cold | -20 | VDD first | 0 | 3.70 | |
-| ss_cold | 85 | VDDH first | 0 | 4.08 | |
-| ss_cold | 85 | VDD first | 0 | 4.08 | |
-| ff_hot | -20 | VDDH first | 0 | 1.83 | |
-| ff_hot | -20 | VDD first | 0 | 1.82 | |
-| ff_hot | 85 | VDDH first | 0 | 2.23 | |
-| ff_hot | 85 | VDD first | 0 | 2.23 | |
+| tt | -20 | VDDH first | 0 | 2.53 | |
+| tt | -20 | VDD first | 0 | 2.53 | |
+| tt | 85 | VDDH first | 0 | 2.98 | |
+| tt | 85 | VDD first | 0 | 2.98 | |
+| ss_cold | -20 | VDDH first | 0 | 3.83 | |
+| ss_cold | -20 | VDD first | 0 | 3.83 | |
+| ss_cold | 85 | VDDH first | 0 | 4.19 | |
+| ss_cold | 85 | VDD first | 0 | 4.19 | |
+| ff_hot | -20 | VDDH first | 0 | 1.88 | |
+| ff_hot | -20 | VDD first | 0 | 1.87 | |
+| ff_hot | 85 | VDDH first | 0 | 2.28 | |
+| ff_hot | 85 | VDD first | 0 | 2.28 | |
