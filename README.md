@@ -157,39 +157,38 @@ detection delay at ss_cold is 0.42 ns, against 0.34 ns with the estimates.
 
 ### Run time
 
-One `event` at tt, 27 C, run alone in ngspice, takes about 9 s on the extracted pixel. Its 378
-devices (the schematic has 227) are the main cost: Magic extracts each finger of a multi-finger
+One `event` at tt, 27 C, run alone in ngspice, takes about 9 s on the extracted pixel. Its 381
+devices (the schematic has 230) are the main cost: Magic extracts each finger of a multi-finger
 transistor as a device of its own, and the two shifters hold 244 of them.
 
-`.ci/run` in a fresh clone with an empty HOME passed in 1080 s (18.0 minutes) on 8 cores, with
-6913 s summed over every configuration's runs and faults (`python3 tools/bench_times.py --all
+`.ci/run` in a fresh clone with an empty HOME passed in 1283 s (21.4 minutes) on 8 cores, with
+8315 s summed over every configuration's runs and faults (`python3 tools/bench_times.py --all
 build/signoff`), within the 9000 s budget that keeps CI on a machine with 2 cores near 70 minutes.
 The sums move with the machine's load, because each run's time is its wall-clock time among the
-others. Two hours earlier the same design took 1676 s with 10692 s summed, and `make signoff` summed
-to 8961 s in between, and the same sequence run took 103 s alone but 278 s among eight parallel
-runs. Before the shifters were redrawn at the rated lengths the sums were 7223 s and 8122 s, with
-342 devices. KLU in place of the Sparse solver gave the same figures on single runs, but it stopped
-one `matching` sample, so the decks keep Sparse (`doc/failures.md`). Each testbench's share of the
-1080 s run:
+others: the same sequence run took 103 s alone but 278 s among eight parallel runs, and fresh clones
+of the design before the last sequencer change summed to 6913 s, 7378 s and once 10692 s. Since
+then `hold_long` carries trtol=1, which costs about 60% more time in that testbench. KLU in place of
+the Sparse solver gave the same figures on single runs, but it stopped one `matching` sample, so the
+decks keep Sparse (`doc/failures.md`). Each testbench's share of the 1283 s run:
 
 | testbench | runs | summed run time (s) | share |
 |---|---|---|---|
-| sequence | 13 | 2379 | 34% |
-| startup | 9 | 686 | 10% |
-| matching | 50 | 677 | 10% |
-| event | 43 | 660 | 10% |
-| gate_hold | 9 | 449 | 6% |
-| train | 1 | 286 | 4% |
-| hold_long | 9 | 259 | 4% |
-| model | 3 | 236 | 3% |
-| mask | 3 | 220 | 3% |
-| startup_gated | 3 | 150 | 2% |
-| power | 1 | 130 | 2% |
-| ratings | 4 | 106 | 2% |
-| flow | 1 | 61 | 1% |
+| sequence | 13 | 2661 | 32% |
+| matching | 50 | 984 | 12% |
+| startup | 9 | 745 | 9% |
+| event | 43 | 704 | 8% |
+| gate_hold | 9 | 532 | 6% |
+| hold_long | 9 | 423 | 5% |
+| train | 1 | 308 | 4% |
+| model | 3 | 298 | 4% |
+| mask | 3 | 262 | 3% |
+| startup_gated | 3 | 183 | 2% |
+| power | 1 | 181 | 2% |
+| ratings | 4 | 120 | 1% |
+| flow | 1 | 74 | 1% |
 | logic and its fault | 2 | 2 | 0% |
-| analog configurations and their faults | 78 | 612 | 9% |
-| all | 229 | 6913 | 100% |
+| analog configurations and their faults | 87 | 838 | 10% |
+| all | 238 | 8315 | 100% |
 
 ## Quick start
 

@@ -328,7 +328,9 @@ among eight parallel runs, `make signoff` summed to 8961 s, and a later fresh cl
 design to 6913 s (1080 s wall). KLU in place of the Sparse solver gave the same figures on a
 sequence and an event run, 10% to 13% faster, but in a whole `make signoff` it stopped one of the
 50 `matching` samples (tt, sample 9) with 'timestep too small' at node vdd, so the decks keep the
-Sparse solver.
+Sparse solver. With the sequencer's flag change and trtol=1 on `hold_long`, a fresh clone summed to
+8315 s (1283 s wall). An earlier `make signoff`, with a longer `sequence` deck and `hold_long`
+stopped at one point, summed to 9030 s.
 
 **The model record's long-hold run at ff_hot 85 C and V_DT = 0.7 V stopped** with 'timestep too
 small' at node vdd, 29.1 ns into the run, near the end of the hold (`make model-record`, extracted,
