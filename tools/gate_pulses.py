@@ -4,10 +4,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from records import NETLIST, ROOT, RecordError, read_runs, simulate
+
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
@@ -17,11 +17,6 @@ CORNERS = (("tt", 27), ("ss_cold", 85), ("ff_hot", -20))
 # source widths in ps: 50 ps steps outside 0.2 ns to 0.5 ns, 10 ps steps inside
 WIDTHS_PS = (150,) + tuple(range(200, 501, 10)) + (550, 600, 650, 700)
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_width_(?P<width>[-+.0-9eE]+)$")
-NETLIST = "extracted whole from its layout (capacitance only)"
-
-
-class RecordError(Exception):
-    pass
 
 
 def run_point(name):
@@ -76,18 +71,11 @@ def main():
     widths = ",".join(f"{width}e-12" for width in WIDTHS_PS)
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(corner for corner, _ in CORNERS),
                "--at", f"width={widths}", "-j", str(args.jobs), "--out", args.out]
-    if not args.reuse:
-        print(f"gate_pulses: {' '.join(command)}", file=sys.stderr, flush=True)
-        # signoff sim exits non-zero where a run found a count error; the table records it
-        subprocess.run(command, cwd=ROOT)
+    # signoff sim exits non-zero where a run found a count error; the table records it
+    simulate("gate_pulses", command, args.reuse)
 
-    runs = os.path.join(ROOT, args.out, "spec", BENCH)
-    points = {}
     try:
-        for name in sorted(os.listdir(runs)):
-            if os.path.isdir(os.path.join(runs, name)):
-                points[run_point(name)] = read_run(os.path.join(runs, name))
-                print(f"gate_pulses: read {name}", file=sys.stderr)
+        points = read_runs("gate_pulses", args.out, BENCH, run_point, read_run)
         text, false_counts = table(points)
     except (OSError, RecordError, measure.WaveError) as error:
         print(f"gate_pulses: {error}", file=sys.stderr)

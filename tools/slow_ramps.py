@@ -4,10 +4,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+from records import NETLIST, ROOT, RecordError, read_runs, simulate
+
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
@@ -19,11 +19,6 @@ ORDERS = (("high", "VDDH first"), ("low", "VDD first"))
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_temp_(?P<temp>-?\d+(?:\.\d*)?)$")
 STOP = re.compile(r"timestep too small; time = (?P<time>\S+), timestep = \S+: trouble with "
                   r"(?:node \"(?P<node>[^\"]+)\"|(?P<kind>\S+)-instance (?P<instance>\S+))", re.I)
-NETLIST = "extracted whole from its layout (capacitance only)"
-
-
-class RecordError(Exception):
-    pass
 
 
 def run_point(name):
@@ -106,19 +101,12 @@ def main():
     # run every corner at both ends of the temperature range
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", ",".join(CORNERS),
                "--at", "temp=" + ",".join(str(temp) for temp in TEMPS), "-j", str(args.jobs), "--out", args.out]
-    if not args.reuse:
-        print(f"slow_ramps: {' '.join(command)}", file=sys.stderr, flush=True)
-        # signoff sim exits non-zero where ngspice stopped, and the table records that stop
-        subprocess.run(command, cwd=ROOT)
+    # signoff sim exits non-zero where ngspice stopped, and the table records that stop
+    simulate("slow_ramps", command, args.reuse)
 
     # read each run
-    runs = os.path.join(ROOT, args.out, "spec", BENCH)
-    points = {}
     try:
-        for name in sorted(os.listdir(runs)):
-            if os.path.isdir(os.path.join(runs, name)):
-                points[run_point(name)] = read_run(os.path.join(runs, name))
-                print(f"slow_ramps: read {name}", file=sys.stderr)
+        points = read_runs("slow_ramps", args.out, BENCH, run_point, read_run)
         text = table(points)
     except (OSError, RecordError, measure.WaveError) as error:
         print(f"slow_ramps: {error}", file=sys.stderr)
