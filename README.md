@@ -329,7 +329,7 @@ unmasked. The datasheet lists its pins and how to load a mask.
 | `rtl/` | the mask logic `pixel_ctrl.sv`, its testbenches and its synthesis script (`make logic`) |
 | `flow/` | the OpenROAD flow's configuration, constraints and script (`make flow`) |
 | `curves/` | the configurations of the count-rate, slow-ramp and GATE-pulse records (`make count-rate`, `make slow-ramps`, `make gate-pulses`), kept out of `signoff/` |
-| `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings, count-rate and slow-ramp records' writers, the wire-load comparison, the datasheet's plots and the run-time summary |
+| `tools/` | the seeded photon train of `train` (`make train-photons`), the logic testbench's runner, the kit netlist writer, the crossings, count-rate, slow-ramp and GATE-pulse records' writers and their shared run reading, the wire-load comparison, the datasheet's plots and the run-time summary |
 | `doc/` | the datasheet with its curves and records (`doc/data/`), the design review table, the design failures met, the crossings and slow-ramp records, and the layout pictures |
 | `tests/` | tests of the measurements and the tools, their cases, and the planted faults |
 
