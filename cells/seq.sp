@@ -35,7 +35,7 @@ XM20 FB F FB_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-
 XM84 FB QOFF VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ clears F while the quench switch is on
 XM21 FB FSET FB_n VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM22 FB F FB_n VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
-XM85 FB_n QOFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ two, so the stack under FB stays short
+XM85 FB_n QOFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 $ two fingers, so the foot slows FB's fall little
 XM86 FB_n QOFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06
 XM23 F_p QI VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06
 XM24 F FB F_p VDD sg13_lv_pmos w=1.2u l=0.13u as=4.08e-13 ad=4.08e-13 ps=3.08e-06 pd=3.08e-06

@@ -244,6 +244,11 @@ AP via stack (LVS merged ROFF with AP), and the switch's VDD trunk came within 0
 stack (M4.b). The riser now rises on the other side of OFF, and the trunk leaves the switch's VDD
 rail 0.7 um further out.
 
+**The pixel's LVS merged DET, TEND, RLATE and two more nets once the sequencer grew by 0.5 um.**
+The routes above the sequencer were placed at fixed offsets from its height, so DET's Metal3 run moved
+onto TEND's, which leaves the timer at a height of its own. DET now runs above TEND's run (1.17 um
+over the sequencer), and the pixel matches again.
+
 ## Testbenches
 
 **The start-up testbench stopped with 'timestep too small' at tt and ff_hot -20 C once the reset
